@@ -1,0 +1,75 @@
+# ---------------------------------------------------------------------------
+# Makefile  build, tests and sign-off of the Figtide slice
+# ---------------------------------------------------------------------------
+
+PYTHON      ?= python3
+CONFIG      := signoff/figtide.toml
+LOGIC_BUILD := build/logic
+CALIB_RTL   := rtl/calib_ctrl.sv
+CORNER      ?= tt
+
+.PHONY: all generated logic test test-python test-logic slice signoff check trim-sweep clean
+
+all: generated logic
+
+# ---------------------------------------------------------------------------
+# generated netlists and decks, committed beside their scripts
+# ---------------------------------------------------------------------------
+
+generated: circuit/bitcell_array.spice bench/slice.spice bench/write.spice bench/standby.spice
+
+# Always typed out again, so a build never runs on a stale copy.
+circuit/bitcell_array.spice: scripts/gen_bitcell_array.py FORCE
+	$(PYTHON) $<
+
+bench/slice.spice bench/write.spice bench/standby.spice: scripts/gen_slice_bench.py FORCE
+	$(PYTHON) $< $(basename $(notdir $@)) $@
+
+FORCE:
+
+# ---------------------------------------------------------------------------
+# calibration controller
+# ---------------------------------------------------------------------------
+
+logic: $(LOGIC_BUILD)/calib_ctrl_tb.vvp $(LOGIC_BUILD)/calib_cosim.vvp
+
+$(LOGIC_BUILD)/calib_ctrl_tb.vvp: $(CALIB_RTL) tb/array_behaviour.sv tb/calib_ctrl_tb.sv
+	mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -Wall -s calib_ctrl_tb -o $@ $^
+
+$(LOGIC_BUILD)/calib_cosim.vvp: bench/calib_cosim.sv $(CALIB_RTL)
+	mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -Wall -s calib_cosim -o $@ $^
+
+# ---------------------------------------------------------------------------
+# tests
+# ---------------------------------------------------------------------------
+
+test: test-python test-logic
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+test-logic: $(LOGIC_BUILD)/calib_ctrl_tb.vvp
+	vvp -n $<
+
+# ---------------------------------------------------------------------------
+# benches and sign-off
+# ---------------------------------------------------------------------------
+
+slice: all
+	signoff sim $(CONFIG) slice --corner $(CORNER)
+
+signoff: all
+	signoff run $(CONFIG)
+
+check: all test signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# Outside CI: split at every trim code, recorded in the design notes.
+trim-sweep: all
+	$(PYTHON) scripts/trim_sweep.py --corner $(CORNER)
+
+clean:
+	rm -rf build
