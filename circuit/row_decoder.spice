@@ -142,7 +142,7 @@ xle2p wle_local   wle_local_b vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.
 cle   wle_local   vss 8f
 
 * enable line loads: the other 112 rows, seven other local enable drivers, 384 um of wire
-xlpd  vss pd_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=112 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlpd  vdd pd_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=112 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xlwen vss wl_enable vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 m=7   ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlwep vdd wl_enable vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 m=7   ad=0.58 as=0.58 pd=4.58 ps=4.58
 cpd   pd_enable vss 58f

@@ -22,10 +22,8 @@ xp1p1 p1        clk_gated p1m vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74 
 xp1p2 p1m       pd_enable vdd vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=0.87  as=1.74  pd=6.29 ps=12.6
 xp2n  pre_b     p1        vss vss sky130_fd_pr__nfet_01v8 w=10.0 l=0.15 ad=2.9   as=2.9   pd=20.6 ps=20.6  $ full-row precharge line, about 1 pF
 xp2p  pre_b     p1        vdd vdd sky130_fd_pr__pfet_01v8 w=20.0 l=0.15 ad=5.8   as=5.8   pd=40.6 ps=40.6
-xp4n  pre_buf   pre_b     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp4p  pre_buf   pre_b     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xp5n  pre_off   pre_buf   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp5p  pre_off   pre_buf   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp4n  pre_off   p1        vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ taken ahead of the heavy line
+xp4p  pre_off   p1        vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * write pulse width, long-channel chain
 xw1n  w1        clk_gated vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long channel sets the pulse width
@@ -51,14 +49,14 @@ xwip  wend      wend_b    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244
 * write pulse, precharge off and write and not done
 xwdbn wdone_b   wdone     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xwdbp wdone_b   wdone     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xwpn1 wp_b      pre_off   wp_m1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.218 pd=3.58 ps=1.79  $ three in series
-xwpn2 wp_m1     write     wp_m2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.218 as=0.218 pd=1.79 ps=1.79
-xwpn3 wp_m2     wdone_b   vss   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.218 as=0.435 pd=1.79 ps=3.58
+xwpn1 wp_b      pre_off   wp_m1 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29  $ three in series
+xwpn2 wp_m1     write     wp_m2 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.435 as=0.435 pd=3.29 ps=3.29
+xwpn3 wp_m2     wdone_b   vss   vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.435 as=0.87 pd=3.29 ps=6.58
 xwpp1 wp_b      pre_off   vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwpp2 wp_b      write     vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwpp3 wp_b      wdone_b   vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwon  write_pulse wp_b    vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 32 write drivers and the column write gates
-xwop  write_pulse wp_b    vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xwon  write_pulse wp_b    vss vss sky130_fd_pr__nfet_01v8 w=6.0  l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  $ 32 write drivers and the column write gates
+xwop  write_pulse wp_b    vdd vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
 * 30 other write drivers and 820 um of wire on the write pulse line
 xwpl  vss write_pulse vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 m=60 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -69,7 +69,7 @@ cg2   sae_g2 vss 40f
 rg3   sae_g2 sae_far 60
 cg3   sae_far vss 40f
 xgl   vss sae_far vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ three other local drivers
-xgl2  vss sae_far vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgl2  vdd sae_far vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * local driver of the slice's eight bits, at the far end
 xl1n  sae_lb sae_far vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -17,7 +17,6 @@ WAIT_CYCLES = 17
 
 GROUPS = ("array", "decoder", "timing", "column", "io")
 FLOPS = [f"a{bit}" for bit in range(10)] + ["d0", "d1", "we"]
-SENSE_LATCH = ("latch_q", "latch_qb")
 
 # pattern words: slice row (A[6:3]) and mux position (A[2:0])
 PATTERN = [(0, 0), (15, 0), (15, 7), (2, 7), (4, 0), (6, 7), (11, 7), (13, 0)]
@@ -122,7 +121,8 @@ def deck(plan):
         saved += [f"xslice.bl{column}", f"xslice.blb{column}"]
     save_lines(lines, saved)
     add(".save i(vdd_ctrl)")
-    add(f".tran 20p {end_ns:.1f}n")
+    add(".option klu")
+    add(f".tran 0.5n {end_ns:.1f}n")
     add("")
 
     add("* ready and trim code")
@@ -242,14 +242,14 @@ def initial_conditions(lines, background, wen_start=1):
         add(f".ic v({node}.m1)={'{vdd}' if start else '0'} v({node}.s1)={'0' if start else '{vdd}'}")
     add(".ic v(xslice.xinput.enable_latched_b)={vdd} v(xslice.xinput.enable_latched)=0")
     for bit in range(2):
-        add(f".ic v(xslice.xsense{bit}.{SENSE_LATCH[0]})=0 v(xslice.xsense{bit}.{SENSE_LATCH[1]})={{vdd}}")
+        add(f".ic v(q_int{bit})=0 v(xslice.xsense{bit}.q_int_b)={{vdd}}")
     add("")
 
 
 def storage_nodes():
     nodes = [f"xslice.xarray.x_r{row}_c{column}.q" for row in range(ROWS) for column in range(COLUMNS)]
     nodes += [f"xslice.xinput.xflop_{flop}.s1" for flop in FLOPS]
-    nodes += ["xslice.xinput.enable_latched"] + [f"xslice.xsense{bit}.{SENSE_LATCH[0]}" for bit in range(2)]
+    nodes += ["xslice.xinput.enable_latched"] + [f"q_int{bit}" for bit in range(2)]
     return nodes
 
 
@@ -352,7 +352,8 @@ def write_deck():
     end_ns = rise_ns(len(plan) - 1) + PERIOD_NS / 2
     saved = ["clk", "q0", "q1", "xslice.wl15", "xslice.wl14"]
     save_lines(lines, saved, currents=False)
-    add(f".tran 10p {end_ns:.1f}n")
+    add(".option klu")
+    add(f".tran 0.2n {end_ns:.1f}n")
     add("")
     add("* flip time from the far-end wordline at 50% to the cell node at 50%")
     flips = []
@@ -384,7 +385,8 @@ def standby_deck():
     initial_conditions(lines, cell_background, wen_start=0)
     end_ns = rise_ns(len(plan) - 1) + PERIOD_NS / 2
     save_lines(lines, ["clk"])
-    add(f".tran 50p {end_ns:.1f}n")
+    add(".option klu")
+    add(f".tran 0.5n {end_ns:.1f}n")
     add("")
     add("* mean supply over eight clock periods after two to settle")
     supply_measures(lines, rise_ns(2) - PERIOD_NS / 2, rise_ns(10) - PERIOD_NS / 2, "1e6", "ua", "current_ua")
