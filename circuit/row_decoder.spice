@@ -41,7 +41,7 @@ xdp   line nb        vdd  vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.
 * storage node: dyn, precharged high while pd_enable is low
 
 .subckt row_decoder_row pa pb pc pd_enable wl_enable wl vdd vss
-xpre  dyn  pd_enable vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpre  dyn  pd_enable vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, 128 of them load pd_enable
 xkp   dyn  dyn_b     vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak keeper, long channel
 xs1   dyn  pc        s1   vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.218 pd=3.58 ps=1.79  $ three in series
 xs2   s1   pb        s2   vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.218 as=0.218 pd=1.79 ps=1.79
@@ -142,7 +142,7 @@ xle2p wle_local   wle_local_b vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.
 cle   wle_local   vss 8f
 
 * enable line loads: the other 112 rows, seven other local enable drivers, 384 um of wire
-xlpd  vdd pd_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=112 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlpd  vdd pd_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=112 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xlwen vss wl_enable vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 m=7   ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlwep vdd wl_enable vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 m=7   ad=0.58 as=0.58 pd=4.58 ps=4.58
 cpd   pd_enable vss 58f

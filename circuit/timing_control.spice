@@ -32,12 +32,8 @@ xw2n  w2        w1        vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122
 xw2p  w2        w1        vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xw3n  w3        w2        vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xw3p  w3        w2        vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xw4n  w4        w3        vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw4p  w4        w3        vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xw5n  w5        w4        vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw5p  w5        w4        vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xw6n  wdone     w5        vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw6p  wdone     w5        vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xw4n  wdone     w3        vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xw4p  wdone     w3        vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6  ad=0.244 as=0.244 pd=2.26 ps=2.26
 * write done, write and wdone
 xwan1 wend_b    write     wend_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
 xwan2 wend_mid  wdone     vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26
