@@ -60,8 +60,11 @@ test-logic: $(LOGIC_BUILD)/calib_ctrl_tb.vvp
 slice: all
 	signoff sim $(CONFIG) slice --corner $(CORNER)
 
+# Each transistor bench holds about 2.5 GB in ngspice, so at most six run at once.
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
+
 signoff: all
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 
 check: all test signoff
 	@echo "signoff/pending:"
