@@ -57,8 +57,8 @@ xwrite_load_far  vss        write_far   vss       vss sky130_fd_pr__nfet_01v8 w=
 * ---------------------------------------------------------------------------
 
 .subckt column_mux_pass bl blb read_far write_far sense_p sense_n bl_write blb_write vdd vss
-xread_bl         bl         read_far    sense_p   vdd sky130_fd_pr__pfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1        $ passes a split near vdd, 2 kohm into the sense node
-xread_blb        blb        read_far    sense_n   vdd sky130_fd_pr__pfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1        $ passes a split near vdd, 2 kohm into the sense node
+xread_bl         bl         read_far    sense_p   vdd sky130_fd_pr__pfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1        $ passes a split near vdd, wide against the sense node lag
+xread_blb        blb        read_far    sense_n   vdd sky130_fd_pr__pfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1        $ passes a split near vdd, wide against the sense node lag
 xwrite_bl        bl         write_far   bl_write  vss sky130_fd_pr__nfet_01v8 w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58   nf=1        $ in series with the driver pull-down
 xwrite_blb       blb        write_far   blb_write vss sky130_fd_pr__nfet_01v8 w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58   nf=1        $ in series with the driver pull-down
 .ends column_mux_pass

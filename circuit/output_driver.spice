@@ -21,7 +21,7 @@ xgate_p0     q_b       enable  vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0
 xgate_p1     q_b       q_int   vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nf=1  $ light load on q_int
 
 * pin driver
-xdrive_n     q         q_b     vss       vss sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1  $ 20 fF pin in about 60 ps
+xdrive_n     q         q_b     vss       vss sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1  $ drives the 20 fF pin
 xdrive_p     q         q_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58   nf=1  $ twice the NMOS for equal edges
 
 .ends

@@ -51,8 +51,8 @@ run that covers it. Where the covering part is not built yet, the pending row of
      - serious
      - The replica path starts at wl_enable ahead of the wordline wire, with a light replica
        wordline and its cells near the driver. Local SAE drivers.
-     - Trim sweep at tt, recorded in the trim note. The sweep at the other corners is pending
-       (``trim_sweep_corners``).
+     - Trim sweep at tt, recorded in the trim sweep note. Code 0 still gives more than 90 mV at
+       tt. The sweep at the other corners is pending (``trim_sweep_corners``).
    * - R5
      - The supply budget did not close at realistic sizes (0.85 mA against 0.6 mA).
      - serious
@@ -66,8 +66,10 @@ run that covers it. Where the covering part is not built yet, the pending row of
      - serious
      - Every storage node starts from an initial condition opposing the first write and the
        calibration data.
-     - Each transistor bench prints ``midrail_nodes``, the storage nodes between 20% and 80% of
-       VDD at the start and end of its window, held to zero by the project's own rows.
+     - The slice, write and standby benches print ``midrail_nodes``, the storage nodes between
+       20% and 80% of VDD at the start and end of the window, held to zero by the project's own
+       rows. The sense and SNM benches do not check yet (pending ``sense_storage`` and
+       ``snm_storage``).
    * - R7
      - The slow read-current floor was taken cold, where NMOS is faster than hot.
      - moderate
@@ -117,5 +119,6 @@ run that covers it. Where the covering part is not built yet, the pending row of
      - moderate
      - The calibration-done flag stays internal and gates Q. The RDY pin is that flag with CEn
        low, gated at the output driver.
-     - Slice bench reads RDY with CEn held low after the release, and the pin is deselected
-       high at its end; controller testbench checks the flag.
+     - The slice bench times RDY with CEn held low after the release, and the project's row
+       ``rdy_deselected`` holds RDY low in the deselected cycle after the pattern. The
+       controller testbench checks the flag.

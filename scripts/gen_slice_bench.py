@@ -132,6 +132,9 @@ def deck(plan):
     for bit in range(3):
         add(f".meas tran code_bit{bit} find v(slice_trim{bit}) at={end_ns - 1:.1f}n")
     add(".meas tran trim_code param='(code_bit0>vdd/2)+2*(code_bit1>vdd/2)+4*(code_bit2>vdd/2)'")
+    add("* the last cycle is deselected, and RDY must then be low")
+    add(f".meas tran rdy_last find v(rdy) at={end_ns - 1:.1f}n")
+    add(".meas tran rdy_while_deselected param='rdy_last>vdd/2'")
     add("")
     midrail_check(lines, 0.5, end_ns - 0.5)
 
