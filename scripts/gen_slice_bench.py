@@ -355,8 +355,10 @@ def write_deck():
     end_ns = rise_ns(len(plan) - 1) + PERIOD_NS / 2
     saved = ["clk", "q0", "q1", "xslice.wl15", "xslice.wl14"]
     save_lines(lines, saved, currents=False)
+    add("* The operating point of the whole slice did not converge at fs, so the run starts from")
+    add("* the initial conditions. The storage check at 0.5 ns shows every stored node at a rail.")
     add(".option klu")
-    add(f".tran 0.2n {end_ns:.1f}n")
+    add(f".tran 0.2n {end_ns:.1f}n uic")
     add("")
     add("* flip time from the far-end wordline at 50% to the cell node at 50%")
     flips = []

@@ -41,7 +41,38 @@ macro's worst path.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below is from the schematic slice (no part is drawn or extracted yet), simulated
+in ngspice with the SKY130A device models. The run that made them is `make check` (the
+whole `signoff run` of `signoff/figtide.toml`) on a fresh clone at the commit that added the
+trim sweep note; the trim sweep is `make trim-sweep CORNER=tt`. Limits are the specification's.
+
+| Figure | tt | ss | ff | sf | fs | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Read access CLK to Q (ns) | 1.70 | 2.53 | 1.38 | 2.05 | 2.07 | 2.5 at tt (stretch 2.0), 4.0 | schematic |
+| Bitline split at SAE, worst column (mV) | 133 | 156 | 193 | 134 | 125 | at least 120 | schematic |
+| Read errors, checkerboard and inverse (bits) | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| RDY after reset release (cycles) | 15 | 15 | 15 | 15 | 15 | at most 24 | schematic with the controller in Icarus |
+| Calibrated trim code | 1 | 1 | 2 | 1 | 1 | | schematic with the controller in Icarus |
+| Supply current over the pattern (mA) | 0.885 | | | | | at most 0.6 at tt, **not met** | schematic |
+| Write flip after wordline rise (ns) | 0.25 | 0.35 | 0.19 | 0.26 | see 2.1 | at most 1.0 | schematic |
+| Read static noise margin (mV) | 416.5 | 418.8 | 384.7 | 310.9 | 448.9 | at least 120 | schematic array, not extracted |
+| Sense offset, 3 sigma of 30 seeded samples (mV) | 42.1 | | | | | at most 60 | schematic |
+| Standby, CEn high, clock running (uA) | | | 40.6 | | | stretch 5 at ff, **not met** | schematic |
+| Trim sweep, split at codes 0 / 1 / 6 (mV) | 112 / 182 / 656 | | | | | code 0 under 90, code 6 over 250 | schematic |
+
+The supply current splits by block group at tt as array 0.23, decoder 0.18, timing 0.32, mux,
+write and sense 0.09, registers and pins 0.04 and controller output buffers 0.005 mA, in the
+first whole-slice run. The controller's own logic runs in Icarus and draws nothing in the figure.
+One slice run takes about 17 minutes of CPU at tt (1038 s of analysis in the run above), against
+a budget of 12 minutes. The whole sign-off took about 40 minutes on 8 cores with six runs at
+once, because each transistor bench holds about 2.5 GB in ngspice.
+
+### 2.1 Not met or not built
+
+Every item that is not met or not built stands in `signoff/pending`, which `make check` prints at
+its end. Among them are the supply row, the model, the logic bench and reset test of the sign-off,
+the controller through the stock flow, the drawn and extracted array, the calibration at one
+condition with reads at another, and the range of the trim code.
 
 ## 3. Use
 
