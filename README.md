@@ -42,9 +42,12 @@ macro's worst path.
 ## 2. Results
 
 Every figure below is from the schematic slice (no part is drawn or extracted yet), simulated
-in ngspice with the SKY130A device models. The run that made them is `make check` (the
-whole `signoff run` of `signoff/figtide.toml`) on a fresh clone at the commit that added the
-trim sweep note; the trim sweep is `make trim-sweep CORNER=tt`. Limits are the specification's.
+in ngspice with the SKY130A device models, by `make check` (the whole `signoff run` of
+`signoff/figtide.toml`) on fresh clones with an empty HOME. The fs slice figures come from the run
+at the commit that recorded the trim sweep, whose slice deck simulates the same circuit; in the
+run at the commit that planted the sense input width fault the fs slice was killed for memory by
+leftover runs of the first, and every other figure comes from that second run. The trim sweep is
+`make trim-sweep CORNER=tt`. Limits are the specification's.
 
 | Figure | tt | ss | ff | sf | fs | Limit | Source |
 |---|---|---|---|---|---|---|---|
@@ -54,18 +57,18 @@ trim sweep note; the trim sweep is `make trim-sweep CORNER=tt`. Limits are the s
 | RDY after reset release (cycles) | 15 | 15 | 15 | 15 | 15 | at most 24 | schematic with the controller in Icarus |
 | Calibrated trim code | 1 | 1 | 2 | 1 | 1 | | schematic with the controller in Icarus |
 | Supply current over the pattern (mA) | 0.885 | | | | | at most 0.6 at tt, **not met** | schematic |
-| Write flip after wordline rise (ns) | 0.25 | 0.35 | 0.19 | 0.26 | see 2.1 | at most 1.0 | schematic |
+| Write flip after wordline rise (ns) | 0.25 | 0.35 | 0.19 | 0.26 | 0.32 | at most 1.0 | schematic |
 | Read static noise margin (mV) | 416.5 | 418.8 | 384.7 | 310.9 | 448.9 | at least 120 | schematic array, not extracted |
-| Sense offset, 3 sigma of 30 seeded samples (mV) | 42.1 | | | | | at most 60 | schematic |
+| Sense offset, mean plus 3 sigma of 30 seeded samples (mV) | 42.1 | | | | | at most 60 | schematic |
 | Standby, CEn high, clock running (uA) | | | 40.6 | | | stretch 5 at ff, **not met** | schematic |
 | Trim sweep, split at codes 0 / 1 / 6 (mV) | 112 / 182 / 656 | | | | | code 0 under 90, code 6 over 250 | schematic |
 
 The supply current splits by block group at tt as array 0.23, decoder 0.18, timing 0.32, mux,
 write and sense 0.09, registers and pins 0.04 and controller output buffers 0.005 mA, in the
 first whole-slice run. The controller's own logic runs in Icarus and draws nothing in the figure.
-One slice run takes about 17 minutes of CPU at tt (1038 s of analysis in the run above), against
-a budget of 12 minutes. The whole sign-off took about 40 minutes on 8 cores with six runs at
-once, because each transistor bench holds about 2.5 GB in ngspice.
+One slice run takes about 17 minutes of CPU at tt (1038 s of analysis in the first run above),
+against a budget of 12 minutes. The whole sign-off took 21 minutes on 8 cores with six runs at
+once; each transistor bench holds about 2.5 GB in ngspice, which sets that limit.
 
 ### 2.1 Not met or not built
 
