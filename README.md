@@ -43,10 +43,9 @@ macro's worst path.
 
 Every figure below is from the schematic slice (no part is drawn or extracted yet), simulated
 in ngspice with the SKY130A device models, by `make check` (the whole `signoff run` of
-`signoff/figtide.toml`) on fresh clones with an empty HOME. The fs slice figures come from the run
-at the commit that recorded the trim sweep, whose slice deck simulates the same circuit; in the
-run at the commit that planted the sense input width fault the fs slice was killed for memory by
-leftover runs of the first, and every other figure comes from that second run. The trim sweep is
+`signoff/figtide.toml`) on a fresh clone with an empty HOME, at the commit that recorded these
+results, which ended SIGNOFF OPEN with every failing item in `signoff/pending`. The fs slice run
+there took 1508 s of analysis, close to its 30 minute time-out. The trim sweep is
 `make trim-sweep CORNER=tt`. Limits are the specification's.
 
 | Figure | tt | ss | ff | sf | fs | Limit | Source |
@@ -67,7 +66,7 @@ The supply current splits by block group at tt as array 0.23, decoder 0.18, timi
 write and sense 0.09, registers and pins 0.04 and controller output buffers 0.005 mA, in the
 first whole-slice run. The controller's own logic runs in Icarus and draws nothing in the figure.
 One slice run takes about 17 minutes of CPU at tt (1038 s of analysis in the first run above),
-against a budget of 12 minutes. The whole sign-off took 21 minutes on 8 cores with six runs at
+against a budget of 12 minutes. The whole sign-off took 21 to 27 minutes on 8 cores with six runs at
 once; each transistor bench holds about 2.5 GB in ngspice, which sets that limit.
 
 ### 2.1 Not met or not built
