@@ -6,41 +6,79 @@ Figtide sense amplifier: input offset and signed margin from a slow ramp
 * supply
 vsupply      vdd          0            {vdd}
 
-* The difference moves 1 mV for each 3 ns cycle of sae, and the higher input
-* stays at the precharge level, as on a read. Steps between ramps take 100 ps
+* ---------------------------------------------------------------------------
+* Bitlines and column mux
+* ---------------------------------------------------------------------------
+
+* The higher bitline stays at the precharge level, as on a read, and the lower
+* one ramps once per window, 3 mV for each 3 ns cycle of sae in the offset
+* window and 1.5 mV in the margin windows. Steps between windows take 100 ps
 * and fall inside the reset phase.
-vsource_p    source_p     0            pwl(
-+  0n        {vdd}        18n       {vdd}        18.1n     {vdd-0.080}  258.1n    {vdd}
-+  1056n     {vdd}        1056.1n   {vdd-0.210}  1068n     {vdd-0.210}  1068.1n   {vdd-0.030}
-+  1608.1n   {vdd-0.210}  1620n     {vdd-0.210})
-vsource_n    source_n     0            pwl(
-+  0n        {vdd-0.080}  18n       {vdd-0.080}  18.1n     {vdd}        258.1n    {vdd}
-+  498.1n    {vdd-0.080}  510n      {vdd-0.080}  510.1n    {vdd-0.030}  1050.1n   {vdd-0.210}
-+  1056n     {vdd-0.210}  1056.1n   {vdd})
+vlevel_p     level_p      0            pwl(
++  0n        {vdd-0.150}  20.5n     {vdd-0.150}  170.5n    {vdd}        734.5n    {vdd}
++  1124.5n   {vdd-0.195})
+vlevel_n     level_n      0            pwl(
++  0n        {vdd}        170.5n    {vdd}        320.5n    {vdd-0.150}  320.6n    {vdd}
++  332.5n    {vdd}        722.5n    {vdd-0.195}  722.6n    {vdd})
 
-* bitline-like source, 300 ohm and 100 fF per side
-rsource_p    source_p     sense_p      300
-rsource_n    source_n     sense_n      300
-cline_p      sense_p      0            100f
-cline_n      sense_n      0            100f
+* bitline estimate of 140 fF, held at its level through 1 kohm
+rbitline_p   level_p      bitline_p    1k
+rbitline_n   level_n      bitline_n    1k
+cbitline_p   bitline_p    0            140f
+cbitline_n   bitline_n    0            140f
 
-* sense enable, 100 ps edges behind 100 ohm, reset for 2.3 ns
-vsae         sae_source   0            pulse(0 {vdd} 1n 100p 100p 500p 3n)
-rsae         sae_source   sae          100
+* selected read pass gates
+xread_p      bitline_p    read_b       sense_p      vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26   nf=1
+xread_n      bitline_n    read_b       sense_n      vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26   nf=1
 
-* margin off, then expecting 1 from 501 ns, then expecting 0 from 1053 ns
-vmargin_en   en_source    0            pwl(0n 0 501n 0 501.1n {vdd})
+* seven idle pass gates and the precharge device on each sense node
+xidle_p      vdd          vdd          sense_p      vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26   nf=1  m=7
+xidle_n      vdd          vdd          sense_n      vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26   nf=1  m=7
+xpre_p       sense_p      pre_b        vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.122   as=0.061   pd=1.42   ps=0.71   nf=1
+xpre_n       sense_n      pre_b        vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.122   as=0.061   pd=1.42   ps=0.71   nf=1
+
+* ---------------------------------------------------------------------------
+* Sense enable
+* ---------------------------------------------------------------------------
+
+* local driver as in the trim delay, high for 0.6 ns in every 3 ns cycle
+vsae_b       sae_b_source 0            pulse({vdd} 0 1n 100p 100p 500p 3n)
+rsae_b       sae_b_source sae_b        100
+xsae_n       sae_near     sae_b        0            0   sky130_fd_pr__nfet_01v8 w=6     l=0.15  ad=1.74    as=1.74    pd=12.6   ps=12.6   nf=1
+xsae_p       sae_near     sae_b        vdd          vdd sky130_fd_pr__pfet_01v8 w=12    l=0.15  ad=3.48    as=3.48    pd=24.6   ps=24.6   nf=1
+
+* 200 um of metal1 line in two sections, estimated 0.15 fF/um
+rline1       sae_near     sae_middle   sky130_fd_pr__res_generic_m1  w=0.3  l=100
+rline2       sae_middle   sae          sky130_fd_pr__res_generic_m1  w=0.3  l=100
+cwire_near   sae_near     0            7.5f
+cwire_middle sae_middle   0            15f
+cwire_far    sae          0            7.5f
+
+* seven other amplifiers, three midway and four at the far end
+xother_tail1 0            sae_middle   0            0   sky130_fd_pr__nfet_01v8 w=5     l=0.15  ad=1.45    as=1.45    pd=10.58  ps=10.58  nf=1  m=3
+xother_rst1  vdd          sae_middle   vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  m=12
+xother_tail2 0            sae          0            0   sky130_fd_pr__nfet_01v8 w=5     l=0.15  ad=1.45    as=1.45    pd=10.58  ps=10.58  nf=1  m=4
+xother_rst2  vdd          sae          vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  m=16
+
+* ---------------------------------------------------------------------------
+* Controls, amplifier and load
+* ---------------------------------------------------------------------------
+
+* margin off, then expecting 1 from 320.5 ns, then expecting 0 from 722.5 ns
+vmargin_en   en_source    0            pwl(0n 0 320.5n 0 320.6n {vdd})
 rmargin_en   en_source    margin_en    100
-vmargin_sign sign_source  0            pwl(0n 0 501n 0 501.1n {vdd} 1053n {vdd} 1053.1n 0)
+vmargin_sign sign_source  0            pwl(0n 0 320.5n 0 320.6n {vdd} 722.5n {vdd} 722.6n 0)
 rmargin_sign sign_source  margin_sign  100
 
-* no write, output enabled
+* read selected, precharge off, no write, output enabled
 vlow         low_source   0            0
+rread        low_source   read_b       100
 rd_reg       low_source   d_reg        100
 rwrite       low_source   write_pulse  100
 rcen         low_source   cen          100
 roen         low_source   oen          100
 vhigh        high_source  0            {vdd}
+rpre         high_source  pre_b        100
 rready       high_source  ready        100
 
 * amplifier, its output driver and the pin load
@@ -48,29 +86,46 @@ xsense       sense_p sense_n sae margin_en margin_sign d_reg write_pulse q_int v
 xdriver      q_int cen oen ready q vdd 0 output_driver
 cpin         q            0            20f
 
+* The output latch starts at 1, against the first decision.
 .ic v(q_int)={vdd} v(xsense.q_int_b)=0
 
-.tran 20p 1620n
+.tran 20p 1125n
+
+* ---------------------------------------------------------------------------
+* Trip points
+* ---------------------------------------------------------------------------
 
 * Each trip point is searched for only inside its own ramp, which starts from
 * the opposite decision, so a decision that never changes fails its measure.
+* No other line uses a trip point, so a failed one leaves its own figure out
+* and the others stand. The first decision past a trip point lies up to one
+* step beyond it, so half a step is taken back.
 
-* offset, -80 to +80 mV from 18 ns
-.meas tran offset_p   find v(source_p) when v(q_int)='vdd/2' rise=1 from=18n   to=501n
-.meas tran offset_n   find v(source_n) when v(q_int)='vdd/2' rise=1 from=18n   to=501n
+* offset, margin off, -150 to +150 mV from 20.5 ns
+.meas tran offset_mv     find par('1000*(v(level_p)-v(level_n))-1.5')  when v(q_int)='vdd/2' rise=1 from=20.5n  to=320.5n
 
-* margin expecting 1, +30 to +210 mV from 510 ns
-.meas tran positive_p find v(source_p) when v(q_int)='vdd/2' rise=1 from=510n  to=1053n
-.meas tran positive_n find v(source_n) when v(q_int)='vdd/2' rise=1 from=510n  to=1053n
+* margin expecting 1, 0 to +195 mV from 332.5 ns
+.meas tran margin_pos_mv find par('1000*(v(level_p)-v(level_n))-0.75') when v(q_int)='vdd/2' rise=1 from=332.5n to=722.5n
 
-* margin expecting 0, -30 to -210 mV from 1068 ns
-.meas tran negative_p find v(source_p) when v(q_int)='vdd/2' fall=1 from=1068n to=1620n
-.meas tran negative_n find v(source_n) when v(q_int)='vdd/2' fall=1 from=1068n to=1620n
+* margin expecting 0, 0 to -195 mV from 734.5 ns
+.meas tran margin_neg_mv find par('1000*(v(level_p)-v(level_n))+0.75') when v(q_int)='vdd/2' fall=1 from=734.5n to=1124.5n
 
-* The first decision past a trip point lies up to one 1 mV step beyond it, so
-* half a step is taken back.
-.meas tran offset_mv     param='(offset_p-offset_n)*1000-0.5'
-.meas tran margin_pos_mv param='(positive_p-positive_n)*1000-0.5'
-.meas tran margin_neg_mv param='(negative_p-negative_n)*1000+0.5'
+* ---------------------------------------------------------------------------
+* Storage nodes at the window edges
+* ---------------------------------------------------------------------------
+
+.meas tran q_offset_start      find v(q_int)          at=20.5n
+.meas tran q_b_offset_start    find v(xsense.q_int_b) at=20.5n
+.meas tran q_offset_end        find v(q_int)          at=320.5n
+.meas tran q_b_offset_end      find v(xsense.q_int_b) at=320.5n
+.meas tran q_positive_start    find v(q_int)          at=332.5n
+.meas tran q_b_positive_start  find v(xsense.q_int_b) at=332.5n
+.meas tran q_positive_end      find v(q_int)          at=722.5n
+.meas tran q_b_positive_end    find v(xsense.q_int_b) at=722.5n
+.meas tran q_negative_start    find v(q_int)          at=734.5n
+.meas tran q_b_negative_start  find v(xsense.q_int_b) at=734.5n
+.meas tran q_negative_end      find v(q_int)          at=1124.5n
+.meas tran q_b_negative_end    find v(xsense.q_int_b) at=1124.5n
+.meas tran midrail_nodes       param='((q_offset_start>0.2*vdd)*(q_offset_start<0.8*vdd))+((q_b_offset_start>0.2*vdd)*(q_b_offset_start<0.8*vdd))+((q_offset_end>0.2*vdd)*(q_offset_end<0.8*vdd))+((q_b_offset_end>0.2*vdd)*(q_b_offset_end<0.8*vdd))+((q_positive_start>0.2*vdd)*(q_positive_start<0.8*vdd))+((q_b_positive_start>0.2*vdd)*(q_b_positive_start<0.8*vdd))+((q_positive_end>0.2*vdd)*(q_positive_end<0.8*vdd))+((q_b_positive_end>0.2*vdd)*(q_b_positive_end<0.8*vdd))+((q_negative_start>0.2*vdd)*(q_negative_start<0.8*vdd))+((q_b_negative_start>0.2*vdd)*(q_b_negative_start<0.8*vdd))+((q_negative_end>0.2*vdd)*(q_negative_end<0.8*vdd))+((q_b_negative_end>0.2*vdd)*(q_b_negative_end<0.8*vdd))'
 
 .end

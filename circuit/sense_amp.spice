@@ -10,16 +10,16 @@
 xtail          tail         sae         vss          vss sky130_fd_pr__nfet_01v8 w=5     l=0.15  ad=1.45    as=1.45    pd=10.58  ps=10.58  nf=1  $ speed against 9 fF of sae load
 
 * input pair
-xinput_p       int_p        sense_p     source_p     vss sky130_fd_pr__nfet_01v8 w=3     l=0.3   ad=0.87    as=0.87    pd=6.58   ps=6.58   nf=1  $ L above minimum for offset and margin tracking
-xinput_n       int_n        sense_n     source_n     vss sky130_fd_pr__nfet_01v8 w=3     l=0.3   ad=0.87    as=0.87    pd=6.58   ps=6.58   nf=1  $ L above minimum for offset and margin tracking
+xinput_p       int_p        sense_p     tail         vss sky130_fd_pr__nfet_01v8 w=3     l=0.3   ad=0.87    as=0.87    pd=6.58   ps=6.58   nf=1  $ L above minimum for offset
+xinput_n       int_n        sense_n     tail         vss sky130_fd_pr__nfet_01v8 w=3     l=0.3   ad=0.87    as=0.87    pd=6.58   ps=6.58   nf=1  $ L above minimum for offset
 
-* Each input source reaches the tail through a fixed device and a bypass device.
-* Turning one bypass off adds source resistance on that side, so the drop across
-* it shifts the trip point against the expected bit by 100 to 130 mV.
-xfixed_p       source_p     vdd         tail         vss sky130_fd_pr__nfet_01v8 w=2.9   l=0.15  ad=0.841   as=0.841   pd=6.38   ps=6.38   nf=1  $ sets the margin
-xfixed_n       source_n     vdd         tail         vss sky130_fd_pr__nfet_01v8 w=2.9   l=0.15  ad=0.841   as=0.841   pd=6.38   ps=6.38   nf=1  $ sets the margin
-xbypass_p      source_p     bypass_on_p tail         vss sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   nf=1  $ sets the margin with the fixed device
-xbypass_n      source_n     bypass_on_n tail         vss sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   nf=1  $ sets the margin with the fixed device
+* The margin pair copies the input pair. With the margin on, one of its gates
+* sits at vdd and the other at the reference, 5% of vdd lower, so the
+* amplifier balances when the sense inputs carry the same two voltages the
+* other way round, whatever the corner and tail current. Both gates are
+* grounded with the margin off.
+xmargin_p      int_p        gate_p      tail         vss sky130_fd_pr__nfet_01v8 w=3     l=0.3   ad=0.87    as=0.87    pd=6.58   ps=6.58   nf=1  $ copy of the input device
+xmargin_n      int_n        gate_n      tail         vss sky130_fd_pr__nfet_01v8 w=3     l=0.3   ad=0.87    as=0.87    pd=6.58   ps=6.58   nf=1  $ copy of the input device
 
 * cross-coupled latch
 xlatch_np      out_b        out         int_p        vss sky130_fd_pr__nfet_01v8 w=3.5   l=0.15  ad=1.015   as=1.015   pd=7.58   ps=7.58   nf=1  $ wide, its offset reaches the input almost unscaled
@@ -33,26 +33,69 @@ xreset_on      out          sae         vdd          vdd sky130_fd_pr__pfet_01v8
 xreset_ip      int_p        sae         vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ minimum, low sae load
 xreset_in      int_n        sae         vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ minimum, low sae load
 
-* margin select
+* ---------------------------------------------------------------------------
+* Margin reference and select
+* ---------------------------------------------------------------------------
+
+* Reference divider of twenty equal units, 36 uA with the margin on. The chain
+* is kept at 50 kohm so that the kick of one evaluation settles within a 2.3 ns
+* reset phase.
+xunit0         vdd          reference   vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ top unit, 2.5 kohm, sets the margin step
+xunit1         reference    chain1      vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
+xunit2         chain1       chain2      vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
+xunit3         chain2       chain3      vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
+xunit4         chain3       chain4      vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
+xunit5         chain4       chain5      vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
+xunit6         chain5       chain6      vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
+xunit7         chain6       chain7      vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
+xunit8         chain7       chain8      vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
+xunit9         chain8       chain9      vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
+xunit10        chain9       chain10     vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
+xunit11        chain10      chain11     vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
+xunit12        chain11      chain12     vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
+xunit13        chain12      chain13     vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
+xunit14        chain13      chain14     vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
+xunit15        chain14      chain15     vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
+xunit16        chain15      chain16     vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
+xunit17        chain16      chain17     vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
+xunit18        chain17      chain18     vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
+xunit19        chain18      foot        vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
+xfoot          foot         margin_en   vss          vss sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   nf=1  $ about 1% of the chain, no current with the margin off
+xhold          vss          reference   vss          vss sky130_fd_pr__nfet_01v8 w=4     l=4     ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1  $ 130 fF, as a bitline behind its pass gate
+
+* select decode
 xen_inv_n      en_b         margin_en   vss          vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
 xen_inv_p      en_b         margin_en   vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
 xsign_inv_n    sign_b       margin_sign vss          vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
 xsign_inv_p    sign_b       margin_sign vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
-xhigh_p0       high_s       en_b        vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nf=1  $ series pair
-xhigh_p1       margin_high  sign_b      high_s       vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nf=1  $ series pair
-xhigh_n0       margin_high  en_b        vss          vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
-xhigh_n1       margin_high  sign_b      vss          vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
-xlow_p0        low_s        en_b        vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nf=1  $ series pair
-xlow_p1        margin_low   margin_sign low_s        vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nf=1  $ series pair
-xlow_n0        margin_low   en_b        vss          vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
-xlow_n1        margin_low   margin_sign vss          vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
+xweaken_p_n0   weaken_p_b   margin_en   weaken_p_s   vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
+xweaken_p_n1   weaken_p_s   margin_sign vss          vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
+xweaken_p_p0   weaken_p_b   margin_en   vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
+xweaken_p_p1   weaken_p_b   margin_sign vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
+xweaken_n_n0   weaken_n_b   margin_en   weaken_n_s   vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
+xweaken_n_n1   weaken_n_s   sign_b      vss          vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
+xweaken_n_p0   weaken_n_b   margin_en   vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
+xweaken_n_p1   weaken_n_b   sign_b      vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
 
-* The bypass gates are driven by inverters so that both sides see the same
-* pull-up when the margin is off, because the source swing kicks these gates.
-xbypass_inv_pn bypass_on_p  margin_high vss          vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
-xbypass_inv_pp bypass_on_p  margin_high vdd          vdd sky130_fd_pr__pfet_01v8 w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58   nf=1  $ holds the gate against the kick
-xbypass_inv_nn bypass_on_n  margin_low  vss          vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
-xbypass_inv_np bypass_on_n  margin_low  vdd          vdd sky130_fd_pr__pfet_01v8 w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58   nf=1  $ holds the gate against the kick
+* Each margin gate is loaded like a sense node behind the column mux: two
+* switches and six dummies the size of a read pass gate, and one the size of
+* a precharge device. The gates then take the same kick from the falling tail
+* as the sense inputs, which would otherwise pull the margin down by a
+* quarter. Expecting 1 puts the reference on the p side.
+xlow_p         gate_p       weaken_p_b  reference    vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26   nf=1  $ read pass gate size
+xhigh_p        gate_p       weaken_n_b  vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26   nf=1  $ read pass gate size
+xoff_p         gate_p       en_b        vss          vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ grounds the gate with the margin off
+xidle_p        gate_p       vdd         vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26   nf=1  m=6  $ idle pass gates
+xpre_p         gate_p       vdd         vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.122   as=0.061   pd=1.42   ps=0.71   nf=1  $ sense node precharge
+xlow_n         gate_n       weaken_n_b  reference    vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26   nf=1  $ read pass gate size
+xhigh_n        gate_n       weaken_p_b  vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26   nf=1  $ read pass gate size
+xoff_n         gate_n       en_b        vss          vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ grounds the gate with the margin off
+xidle_n        gate_n       vdd         vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26   nf=1  m=6  $ idle pass gates
+xpre_n         gate_n       vdd         vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.122   as=0.061   pd=1.42   ps=0.71   nf=1  $ sense node precharge
+
+* ---------------------------------------------------------------------------
+* Output latch and write-through
+* ---------------------------------------------------------------------------
 
 * The latch outputs see only inverter inputs, which start every evaluation in
 * the same state. A load that depends on the held bit would add hysteresis.
