@@ -8,7 +8,8 @@ LOGIC_BUILD := build/logic
 CALIB_RTL   := rtl/calib_ctrl.sv
 CORNER      ?= tt
 
-.PHONY: all generated logic test test-python test-logic slice signoff check trim-sweep clean
+.PHONY: all generated logic test test-python test-logic slice signoff check clean
+.PHONY: trim-sweep trim-sweep-all crossings calibrate-then-move slice-mismatch
 
 all: generated logic
 
@@ -70,9 +71,28 @@ check: all test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Outside CI: split at every trim code, recorded in the design notes.
+# ---------------------------------------------------------------------------
+# runs outside CI, each with its results and a summary table in build/
+# ---------------------------------------------------------------------------
+
+# split at every trim code, at one corner of the limits or at all of them
 trim-sweep: all
 	$(PYTHON) scripts/trim_sweep.py --corner $(CORNER)
+
+trim-sweep-all: all
+	$(PYTHON) scripts/trim_sweep.py --corner all
+
+# short benches at the crossings ss 1.62 V 85 C and ff 1.62 V 85 C, failing on a missed row
+crossings: all
+	$(PYTHON) scripts/crossings.py
+
+# calibration at one supply and temperature extreme, reads at the other
+calibrate-then-move: all
+	$(PYTHON) scripts/calibrate_then_move.py
+
+# whole slice at tt over five seeded mismatch samples
+slice-mismatch: all
+	$(PYTHON) scripts/slice_mismatch.py
 
 clean:
 	rm -rf build

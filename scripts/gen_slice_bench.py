@@ -1,26 +1,38 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# gen_slice_bench.py  types out the whole-slice bench deck
+# gen_slice_bench.py  types out the decks that run the slice
 # ---------------------------------------------------------------------------
-"""Write the slice, write and standby bench decks."""
+"""Write the slice, write, standby, read and calibration decks of the slice."""
 
 import argparse
 import sys
 
-PERIOD_NS = 10.0
-FIRST_RISE_NS = 10.0
-ROWS = 16
-COLUMNS = 16
-KEY_WORDS = (0x2AA, 0x155)
-REQUEST_EDGES = 32
-WAIT_CYCLES = 17
+PERIOD_NS       = 10.0
+FIRST_RISE_NS   = 10.0
+SAMPLE_NS       = 4.5     # Q sample after each rising edge, before the pins move at 5 ns
+STORAGE_EDGE_NS = 0.5     # storage window, this far inside the start and end of the run
+HOLD_NS         = 2.0     # run on after RDY in the calibration deck, so the trim pins settle
+ROWS            = 16
+COLUMNS         = 16
+KEY_WORDS       = (0x2AA, 0x155)
+REQUEST_EDGES   = 32
+WAIT_CYCLES     = 17
 
 GROUPS = ("array", "decoder", "timing", "column", "io")
-FLOPS = [f"a{bit}" for bit in range(10)] + ["d0", "d1", "we"]
+FLOPS  = [f"a{bit}" for bit in range(10)] + ["d0", "d1"]
 
 # pattern words: slice row (A[6:3]) and mux position (A[2:0])
 PATTERN = [(0, 0), (15, 0), (15, 7), (2, 7), (4, 0), (6, 7), (11, 7), (13, 0)]
 
+# calibration words P and R, and the word the host reads while it waits
+WORD_P    = (15, 7)
+WORD_R    = (14, 7)
+IDLE_WORD = (0, 1)
+
+
+# ---------------------------------------------------------------------------
+# words and backgrounds
+# ---------------------------------------------------------------------------
 
 def address(row, position):
     return ((112 + row) << 3) | position
@@ -32,30 +44,182 @@ def checkerboard(row, position):
     return bit | (bit << 1)
 
 
-def cycles():
-    """Host pin values per rising edge, and the expected Q of each pattern cycle."""
-    plan = []
-    for edge in range(REQUEST_EDGES):
-        plan.append(dict(cen=1, wen=0, oen=1, a=KEY_WORDS[edge % 2], d=0, kind="request"))
-    plan.append(dict(cen=0, wen=1, oen=1, a=0, d=0, kind="release"))
-    for _ in range(WAIT_CYCLES):
-        plan.append(dict(cen=0, wen=1, oen=1, a=0, d=0, kind="wait"))
-    for inverse in (0, 3):
-        for row, position in PATTERN:
-            word = checkerboard(row, position) ^ inverse
-            plan.append(dict(cen=0, wen=0, oen=0, a=address(row, position), d=word,
-                             kind="write", expect=word))
-        for row, position in PATTERN:
-            word = checkerboard(row, position) ^ inverse
-            plan.append(dict(cen=0, wen=1, oen=0, a=address(row, position), d=0,
-                             kind="read", expect=word, row=row, position=position))
-    plan.append(dict(cen=1, wen=1, oen=0, a=0, d=0, kind="idle"))
+def cell_background(row, column):
+    """Every cell starts opposite to the checkerboard, so the first writes flip it."""
+    return 1 - ((row + column) & 1)
+
+
+def stored_word(background, row, position):
+    return background(row, position) | (background(row, 8 + position) << 1)
+
+
+# ---------------------------------------------------------------------------
+# plans, one entry for each rising edge
+# ---------------------------------------------------------------------------
+
+def step(kind, cen=0, wen=1, oen=0, word=IDLE_WORD, d=0, expect=None, a=None):
+    row, position = word
+    return dict(kind=kind, cen=cen, wen=wen, oen=oen, d=d, expect=expect, row=row,
+                position=position, a=address(row, position) if a is None else a)
+
+
+def read(word, expect):
+    return step("read", word=word, expect=expect)
+
+
+def write(word, data):
+    return step("write", wen=0, word=word, d=data, expect=data)
+
+
+def request_steps():
+    return [step("request", cen=1, wen=0, oen=1, a=KEY_WORDS[edge % 2])
+            for edge in range(REQUEST_EDGES)]
+
+
+def calibration_steps():
+    steps = [step("release", oen=1)]
+    steps += [step("wait", oen=1) for _ in range(WAIT_CYCLES)]
+    return steps
+
+
+def slice_plan(pattern=True):
+    """Reset request, calibration, words P and R read back, checkerboard and inverse.
+
+    The inverse is read one word behind its writes, so that Q moves in every
+    read that follows a write, as it does in every read that follows a read.
+    Without the pattern the plan ends after the read-back, for short runs.
+    """
+    plan = request_steps() + calibration_steps()
+    plan += [read(word, stored_word(cell_background, *word)) for word in (WORD_P, WORD_R)]
+    if not pattern:
+        return plan + [step("deselect", cen=1)]
+
+    words = [((row, position), checkerboard(row, position)) for row, position in PATTERN]
+    plan += [write(word, data) for word, data in words]
+    plan += [read(word, data) for word, data in words]
+
+    inverse = [(word, data ^ 3) for word, data in words]
+    plan.append(write(*inverse[0]))
+    for previous, current in zip(inverse, inverse[1:]):
+        plan.append(write(*current))
+        plan.append(read(*previous))
+    plan.append(read(*inverse[-1]))
+
+    plan.append(step("deselect", cen=1))
     return plan
+
+
+def read_plan():
+    """Words P and R read at a fixed code with the margin off."""
+    return [read(word, stored_word(cell_background, *word)) for word in (WORD_P, WORD_R)] + [
+        step("deselect", cen=1)]
+
+
+def calibration_plan():
+    return request_steps() + calibration_steps()
+
+
+def write_plan():
+    """Back-to-back writes of each polarity, then all four words of both rows read back."""
+    return [
+        write((15, 7), 3),
+        write((14, 0), 0),
+        read((15, 7), 3),
+        read((14, 0), 0),
+        read((15, 0), 3),
+        read((14, 7), 0),
+        step("deselect", cen=1),
+    ]
+
+
+def standby_plan():
+    return [step("deselect", cen=1, wen=0, word=(15, 7), d=3) for _ in range(12)]
+
+
+def write_background(row, column):
+    """Each written cell starts opposite to its data, each half-selected word opposite to the race."""
+    position = column % 8
+    if row == 15:
+        return 0 if position == 7 else 1
+    if row == 14:
+        return 1 if position == 0 else 0
+    return cell_background(row, column)
+
+
+PLANS = {"slice": slice_plan, "read": read_plan, "calibration": calibration_plan,
+         "write": write_plan, "standby": standby_plan}
+
+# cells that each write of the write deck flips, with the direction of q
+FLIPS = [(0, 15, 7, "rise"), (0, 15, 15, "rise"), (1, 14, 0, "fall"), (1, 14, 8, "fall")]
 
 
 def rise_ns(index):
     return FIRST_RISE_NS + PERIOD_NS * index
 
+
+def end_ns(plan):
+    return rise_ns(len(plan) - 1) + PERIOD_NS / 2
+
+
+# ---------------------------------------------------------------------------
+# vectors that each deck writes
+# ---------------------------------------------------------------------------
+
+def storage_nodes():
+    nodes = [f"xslice.xarray.x_r{row}_c{column}.q" for row in range(ROWS) for column in range(COLUMNS)]
+    nodes += [f"xslice.xinput.xflop_{flop}.s1" for flop in FLOPS]
+    nodes += ["xslice.xinput.enable_latched", "xslice.xinput.write_latched"]
+    nodes += [f"q_int{bit}" for bit in range(2)]
+    return nodes
+
+
+def bitlines():
+    return [f"xslice.bl{column}" for column in range(COLUMNS)] + [
+        f"xslice.blb{column}" for column in range(COLUMNS)]
+
+
+def supplies(controller):
+    return list(GROUPS) + (["ctrl"] if controller else [])
+
+
+def waves(bench):
+    """Names the checks use for the vectors of waves.txt, with the vector written for each."""
+    controller = bench in ("slice", "calibration")
+    side = "slice_" if controller else ""
+    names = {"clk": "v(clk)", "cen": "v(cen)", "oen": "v(oen)", "vdd": "v(vdd_io)"}
+    if bench in ("slice", "read", "write"):
+        names.update(q0="v(q0)", q1="v(q1)", slice_cen=f"v({side}cen)", slice_wen=f"v({side}wen)")
+    if bench in ("slice", "read"):
+        names.update(sae="v(xslice.sae)", write_pulse="v(xslice.write_pulse)")
+        names.update({f"slice_a{bit}": f"v({side}a{bit})" for bit in range(3)})
+        names.update({line: f"v({line})" for line in bitlines()})
+    if controller:
+        names.update(rdy="v(rdy)", ready="v(slice_ready)")
+        names.update({f"trim{bit}": f"v(slice_trim{bit})" for bit in range(3)})
+    if bench == "write":
+        names.update({f"wl{row}": f"v(xslice.wl{row})" for row in (14, 15)})
+        names.update({f"cell_r{row}_c{column}": f"v(xslice.xarray.x_r{row}_c{column}.q)"
+                      for _, row, column, _ in FLIPS})
+    if bench in ("slice", "standby"):
+        names.update({f"supply_{group}": f"i(vdd_{group})" for group in supplies(controller)})
+    return names
+
+
+def written_vectors(bench):
+    """Each vector once, in the order of waves(), as wrdata writes them."""
+    return list(dict.fromkeys(waves(bench).values()))
+
+
+def waves_start_ns(bench):
+    """The slice's waves start half a cycle before the release, after the long request."""
+    if bench == "slice":
+        return rise_ns(REQUEST_EDGES) - PERIOD_NS / 2
+    return 0.0
+
+
+# ---------------------------------------------------------------------------
+# deck sections
+# ---------------------------------------------------------------------------
 
 def pwl(levels, edge_ps=100):
     """PWL of a pin that takes levels[k] half a period before rising edge k."""
@@ -69,119 +233,10 @@ def pwl(levels, edge_ps=100):
     return f"pwl({text})"
 
 
-def cell_background(row, column):
-    """Every cell starts opposite to the checkerboard, so the first writes flip it."""
-    return 1 - ((row + column) & 1)
-
-
-def deck(plan):
-    lines = []
-    add = lines.append
-    common_head("Figtide slice: reset request, calibration, checkerboard and inverse", lines)
-    add("vdd_ctrl     vdd_ctrl     0 {vdd}")
-    add("")
-    add("* The clock starts high so that the controller settles at its first falling")
-    add("* edge before the first rising edge reaches the slice registers.")
-    pin_sources(plan, lines, ["cen", "wen", "oen"] + [f"a{bit}" for bit in range(10)] + ["d0", "d1"])
-
-    add("* calibration controller in Icarus, explicit bridge delays")
-    host = ["clk", "cen", "wen"] + [f"a{bit}" for bit in range(9, -1, -1)] + ["d1", "d0", "q_int1", "q_int0"]
-    outputs = (["cen", "wen"] + [f"a{bit}" for bit in range(9, -1, -1)] + ["d1", "d0"]
-               + ["trim2", "trim1", "trim0", "margin_en", "margin_sign", "ready"])
-    add(".model to_bits  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p")
-    add(".model to_volts dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f"
-        " t_rise=100p t_fall=100p")
-    add('.model ctrl     d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/calib_cosim.vvp"] delay=100p')
-    add(f"a_in  [{' '.join(host)}]")
-    add(f"+     [{' '.join('dig_' + name for name in host)}] to_bits")
-    add(f"a_ctl [{' '.join('dig_' + name for name in host)}]")
-    add(f"+     [{' '.join('out_' + name for name in outputs)}] ctrl")
-    add(f"a_out [{' '.join('out_' + name for name in outputs)}]")
-    add(f"+     [{' '.join('drive_' + name for name in outputs)}] to_volts")
-    add("")
-    add("* every controller output is buffered on transistors before the slice")
-    add(".subckt ctrl_buffer in out vdd vss")
-    add("xn1  mid in  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42")
-    add("xp1  mid in  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26")
-    add("xn2  out mid vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58")
-    add("xp2  out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58")
-    add(".ends ctrl_buffer")
-    for name in outputs:
-        add(f"xbuf_{name:<12s} drive_{name:<12s} slice_{name:<12s} vdd_ctrl 0 ctrl_buffer")
-    add("")
-
-    names = ["cen", "wen"] + [f"a{bit}" for bit in range(10)] + ["d0", "d1",
-             "trim0", "trim1", "trim2", "margin_en", "margin_sign", "ready"]
-    slice_instance(lines, {name: f"slice_{name}" for name in names})
-    initial_conditions(lines, cell_background)
-
-    end_ns = rise_ns(len(plan) - 1) + PERIOD_NS / 2
-    saved = ["clk", "q0", "q1", "rdy", "xslice.sae", "slice_trim0", "slice_trim1", "slice_trim2"]
-    for column in sorted({8 * bit + position for _, position in PATTERN for bit in range(2)}):
-        saved += [f"xslice.bl{column}", f"xslice.blb{column}"]
-    save_lines(lines, saved)
-    add(".save i(vdd_ctrl)")
-    add(".option klu")
-    add(f".tran 0.5n {end_ns:.1f}n")
-    add("")
-
-    add("* ready and trim code")
-    release = next(index for index, step in enumerate(plan) if step["kind"] == "release")
-    add(f".meas tran t_ready when v(rdy)='vdd/2' rise=1 td={rise_ns(release):.1f}n")
-    add(f".meas tran ready_cycles param='ceil((t_ready-{rise_ns(release):.1f}e-9)/{PERIOD_NS:.1f}e-9)'")
-    for bit in range(3):
-        add(f".meas tran code_bit{bit} find v(slice_trim{bit}) at={end_ns - 1:.1f}n")
-    add(".meas tran trim_code param='(code_bit0>vdd/2)+2*(code_bit1>vdd/2)+4*(code_bit2>vdd/2)'")
-    add("* the last cycle is deselected, and RDY must then be low")
-    add(f".meas tran rdy_last find v(rdy) at={end_ns - 1:.1f}n")
-    add(".meas tran rdy_while_deselected param='rdy_last>vdd/2'")
-    add("")
-    midrail_check(lines, 0.5, end_ns - 0.5)
-
-    add("* pattern: errors, access and split")
-    read_checks(lines, plan)
-
-    add("* supply current over the pattern, each group and total")
-    first = next(index for index, step in enumerate(plan) if step["kind"] == "write")
-    last = max(index for index, step in enumerate(plan) if step["kind"] in ("write", "read"))
-    start_ns = rise_ns(first) - PERIOD_NS / 2
-    stop_ns = rise_ns(last) + PERIOD_NS / 2
-    add(f".meas tran i_ctrl avg i(vdd_ctrl) from={start_ns:.1f}n to={stop_ns:.1f}n")
-    add(".meas tran supply_ctrl_ma param='-1e3*i_ctrl'")
-    supply_measures(lines, start_ns, stop_ns, "1e3", "ma", "supply_slice_ma")
-    add(".meas tran supply_ma param='supply_slice_ma+supply_ctrl_ma'")
-    add("")
-    add(".end")
-    return "\n".join(lines) + "\n"
-
-
-WRITE_STEPS = [
-    # back-to-back writes of each polarity, two rows and both outer positions
-    dict(cen=0, wen=0, a=address(15, 7), d=3, kind="write", row=15, position=7, expect=3),
-    dict(cen=0, wen=0, a=address(14, 0), d=0, kind="write", row=14, position=0, expect=0),
-    # read back both words and the two half-selected words
-    dict(cen=0, wen=1, a=address(15, 7), d=0, kind="read", expect=3),
-    dict(cen=0, wen=1, a=address(14, 0), d=0, kind="read", expect=0),
-    dict(cen=0, wen=1, a=address(15, 0), d=0, kind="read", expect=3),
-    dict(cen=0, wen=1, a=address(14, 7), d=0, kind="read", expect=0),
-    dict(cen=1, wen=1, a=0, d=0, kind="idle"),
-]
-
-
-def write_background(row, column):
-    """Each written cell starts opposite to its data, each half-selected word opposite to the race."""
-    position = column % 8
-    if row == 15:
-        return 0 if position == 7 else 1
-    if row == 14:
-        return 1 if position == 0 else 0
-    return cell_background(row, column)
-
-
 def common_head(title, lines):
     add = lines.append
     add(title)
-    add("* Generated by scripts/gen_slice_bench.py; edit the script, not this deck.")
+    add("* Generated by scripts/gen_slice_bench.py. Edit the script, not this deck.")
     add("")
     add(".include $ROOT/circuit/slice.spice")
     add("")
@@ -198,7 +253,7 @@ def pin_sources(plan, lines, names):
     add("rclk     clk_source clk 100")
     for name in names:
         if name in ("cen", "wen", "oen"):
-            levels = [step.get(name, 0) for step in plan]
+            levels = [step[name] for step in plan]
         elif name.startswith("a"):
             levels = [(step["a"] >> int(name[1:])) & 1 for step in plan]
         else:
@@ -214,6 +269,41 @@ def static_pins(lines, levels):
     for name, level in levels.items():
         add(f"v{name:<12s} {name}_source 0 {'{vdd}' if level else '0'}")
         add(f"r{name:<12s} {name}_source {name} 100")
+    add("")
+
+
+CONTROL_OUTPUTS = (["cen", "wen"] + [f"a{bit}" for bit in range(9, -1, -1)] + ["d1", "d0"]
+                   + ["trim2", "trim1", "trim0", "margin_en", "margin_sign", "ready"])
+HOST_PINS = ["cen", "wen"] + [f"a{bit}" for bit in range(10)] + ["d0", "d1"]
+
+
+def controller(lines):
+    add = lines.append
+    add("vdd_ctrl     vdd_ctrl     0 {vdd}")
+    add("vdd_half     vdd_half     0 {vdd/2}")
+    add("")
+    add("* calibration controller in Icarus, explicit bridge delays")
+    host = ["clk", "cen", "wen"] + [f"a{bit}" for bit in range(9, -1, -1)] + ["d1", "d0", "q_int1", "q_int0"]
+    add(".model to_bits  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p")
+    add(".model to_volts dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f"
+        " t_rise=100p t_fall=100p")
+    add('.model ctrl     d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/calib_cosim.vvp"] delay=100p')
+    add(f"a_in  [{' '.join(host)}]")
+    add(f"+     [{' '.join('dig_' + name for name in host)}] to_bits")
+    add(f"a_ctl [{' '.join('dig_' + name for name in host)}]")
+    add(f"+     [{' '.join('out_' + name for name in CONTROL_OUTPUTS)}] ctrl")
+    add(f"a_out [{' '.join('out_' + name for name in CONTROL_OUTPUTS)}]")
+    add(f"+     [{' '.join('drive_' + name for name in CONTROL_OUTPUTS)}] to_volts")
+    add("")
+    add("* every controller output is buffered on transistors before the slice")
+    add(".subckt ctrl_buffer in out vdd vss")
+    add("xn1  mid in  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42")
+    add("xp1  mid in  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26")
+    add("xn2  out mid vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58")
+    add("xp2  out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58")
+    add(".ends ctrl_buffer")
+    for name in CONTROL_OUTPUTS:
+        add(f"xbuf_{name:<12s} drive_{name:<12s} slice_{name:<12s} vdd_ctrl 0 ctrl_buffer")
     add("")
 
 
@@ -240,175 +330,189 @@ def initial_conditions(lines, background, wen_start=1):
             cell = f"xslice.xarray.x_r{row}_c{column}"
             add(f".ic v({cell}.q)={'{vdd}' if high else '0'} v({cell}.qb)={'0' if high else '{vdd}'}")
     for flop in FLOPS:
-        start = wen_start if flop == "we" else 0
         node = f"xslice.xinput.xflop_{flop}"
-        add(f".ic v({node}.m1)={'{vdd}' if start else '0'} v({node}.s1)={'0' if start else '{vdd}'}")
-    add(".ic v(xslice.xinput.enable_latched_b)={vdd} v(xslice.xinput.enable_latched)=0")
+        add(f".ic v({node}.m1)=0 v({node}.s1)={{vdd}}")
+    gate = "xslice.xinput"
+    add(f".ic v({gate}.enable_latched_b)={{vdd}} v({gate}.enable_latched)=0")
+    high, low = ("{vdd}", "0") if wen_start else ("0", "{vdd}")
+    add(f".ic v({gate}.write_latched_b)={high} v({gate}.write_latched)={low}")
     for bit in range(2):
         add(f".ic v(q_int{bit})=0 v(xslice.xsense{bit}.q_int_b)={{vdd}}")
     add("")
 
 
-def storage_nodes():
-    nodes = [f"xslice.xarray.x_r{row}_c{column}.q" for row in range(ROWS) for column in range(COLUMNS)]
-    nodes += [f"xslice.xinput.xflop_{flop}.s1" for flop in FLOPS]
-    nodes += ["xslice.xinput.enable_latched"] + [f"q_int{bit}" for bit in range(2)]
-    return nodes
+def grouped(prefix, items, size=8):
+    return [prefix + " ".join(items[start:start + size]) for start in range(0, len(items), size)]
 
 
-def save_lines(lines, saved, currents=True):
+def save_lines(lines, bench):
     add = lines.append
     add("* save only what is measured")
-    add(".save " + " ".join(f"v({node})" for node in saved))
-    nodes = storage_nodes()
-    for start in range(0, len(nodes), 8):
-        add(".save " + " ".join(f"v({node})" for node in nodes[start:start + 8]))
-    if currents:
-        add(".save " + " ".join(f"i(vdd_{group})" for group in GROUPS))
-
-
-def midrail_check(lines, start_ns, end_ns):
-    """A storage node between 20% and 80% of VDD at either end of the window counts."""
-    add = lines.append
-    add("* storage nodes at the start and end of the window")
-    checks = []
-    for moment, at_ns in (("start", start_ns), ("end", end_ns)):
-        for index, node in enumerate(storage_nodes()):
-            name = f"s_{moment}_{index}"
-            add(f".meas tran {name} find v({node}) at={at_ns:.1f}n")
-            checks.append(f"((({name})>0.2*vdd)*(({name})<0.8*vdd))")
-    partial = []
-    for start in range(0, len(checks), 16):
-        name = f"midrail_part{start // 16}"
-        add(f".meas tran {name} param='{'+'.join(checks[start:start + 16])}'")
-        partial.append(name)
-    add(f".meas tran midrail_nodes param='{'+'.join(partial)}'")
+    vectors = written_vectors(bench)
+    if bench in ("slice", "calibration"):
+        vectors.append("v(vdd_half)")
+    vectors += [f"v({node})" for node in storage_nodes()]
+    lines.extend(grouped(".save ", vectors))
     add("")
 
 
-def supply_measures(lines, start_ns, stop_ns, scale, unit, total):
+def control_block(lines, bench, plan):
+    """Run, then write the waves, the storage nodes and the CPU time of each phase."""
     add = lines.append
-    for group in GROUPS:
-        add(f".meas tran i_{group} avg i(vdd_{group}) from={start_ns:.1f}n to={stop_ns:.1f}n")
-        add(f".meas tran supply_{group}_{unit} param='-{scale}*i_{group}'")
-    add(f".meas tran {total} param='" + "+".join(f"supply_{group}_{unit}" for group in GROUPS) + "'")
+    add(".control")
+    add("set wr_singlescale")
+    add("set wr_vecnames")
+    add("set numdgt=7")
+    add("")
+
+    if bench == "slice":
+        add("* CPU time of the request, the calibration up to RDY and the pattern")
+        add(f"stop when time > {rise_ns(REQUEST_EDGES):.1f}n")
+        add("run")
+        phase_record(lines, "request", ">")
+        add("delete all")
+        add("stop when v(rdy) > v(vdd_half)")
+        add("resume")
+        phase_record(lines, "calibration", ">>")
+        add("delete all")
+        add("resume")
+        phase_record(lines, "pattern", ">>")
+    elif bench == "calibration":
+        add("* stop shortly after RDY")
+        add("stop when v(rdy) > v(vdd_half)")
+        add("run")
+        add(f"let window_end = time[length(time)-1] + {HOLD_NS:.1f}e-9")
+        add("delete all")
+        add("stop when time > window_end")
+        add("resume")
+    else:
+        add("run")
+
+    add("")
+    add("* waves at full resolution")
+    names = written_vectors(bench)
+    start = waves_start_ns(bench)
+    if start > 0:
+        add(f"compose cut-tstart values {start:.1f}n")
+        add("cutout " + " ".join(names))
+    add("wrdata waves.txt " + " ".join(names))
+
+    add("")
+    add("* storage nodes, one sample a cycle from the start to the end of the window")
+    add("setplot tran1")
+    add(f"compose lin-tstart values {STORAGE_EDGE_NS:.1f}n")
+    if bench == "calibration":
+        add(f"let sample_step = (window_end - {STORAGE_EDGE_NS:.1f}e-9) / {len(plan)}")
+        add("compose lin-tstop values $&window_end")
+        add("compose lin-tstep values $&sample_step")
+    else:
+        last = end_ns(plan) - STORAGE_EDGE_NS
+        add(f"compose lin-tstop values {last:.1f}n")
+        add(f"compose lin-tstep values {(last - STORAGE_EDGE_NS) / len(plan):.12f}n")
+    storage = [f"v({node})" for node in storage_nodes()]
+    add("linearize " + " ".join(storage))
+    add("wrdata storage.txt " + " ".join(storage))
+    add(".endc")
     add("")
 
 
-def read_checks(lines, plan, access=True, split=True):
-    """Q at the end of each access against the expected word, with access and split of reads."""
+def phase_record(lines, phase, redirect):
+    lines.append("let phase_end = time[length(time)-1]")
+    lines.append(f'echo "{phase} $&phase_end" {redirect} cpu.txt')
+    lines.append("rusage time >> cpu.txt")
+
+
+# ---------------------------------------------------------------------------
+# decks
+# ---------------------------------------------------------------------------
+
+STATIC_DEFAULT = dict(trim0=1, trim1=1, trim2=0, margin_en=0, margin_sign=0, ready=1)
+
+
+def controller_deck(bench, title, plan=None):
+    plan = PLANS[bench]() if plan is None else plan
+    lines = []
     add = lines.append
-    errors, accesses, splits = [], [], []
-    for index, step in enumerate(plan):
-        if step["kind"] not in ("write", "read"):
-            continue
-        edge = rise_ns(index)
-        for bit in range(2):
-            name = f"q{bit}_c{index}"
-            add(f".meas tran {name} find v(q{bit}) at={edge + 8:.1f}n")
-            expected = (step["expect"] >> bit) & 1
-            errors.append(f"({name}<vdd/2)" if expected else f"({name}>vdd/2)")
-        if step["kind"] != "read":
-            continue
-        if access:
-            for bit in range(2):
-                name = f"access_c{index}_q{bit}"
-                add(f".meas tran {name} trig v(clk) val='vdd/2' rise=1 td={edge - 1:.1f}n"
-                    f" targ v(q{bit}) val='vdd/2' cross=1 td={edge:.1f}n")
-                accesses.append(name)
-        if split:
-            for bit in range(2):
-                column = 8 * bit + step["position"]
-                expected = (step["expect"] >> bit) & 1
-                high, low = (f"bl{column}", f"blb{column}") if expected else (f"blb{column}", f"bl{column}")
-                name = f"split_c{index}_b{bit}"
-                add(f".meas tran {name} find par('v(xslice.{high})-v(xslice.{low})')"
-                    f" when v(xslice.sae)='vdd/2' rise=1 td={edge:.1f}n")
-                splits.append(name)
-    for start in range(0, len(errors), 16):
-        add(f".meas tran errors_part{start // 16} param='{'+'.join(errors[start:start + 16])}'")
-    add(".meas tran errors param='" + "+".join(f"errors_part{k}" for k in range((len(errors) + 15) // 16)) + "'")
-    if accesses:
-        fold(lines, "max", accesses, "access_ns", "1e9")
-    if splits:
-        fold(lines, "min", splits, "split_mv", "1e3")
+    common_head(title, lines)
+    add("* The clock starts high so that the controller settles at its first falling")
+    add("* edge before the first rising edge reaches the slice registers.")
+    pin_sources(plan, lines, ["oen"] + HOST_PINS)
+    controller(lines)
+    names = HOST_PINS + ["trim0", "trim1", "trim2", "margin_en", "margin_sign", "ready"]
+    slice_instance(lines, {name: f"slice_{name}" for name in names})
+    initial_conditions(lines, cell_background)
+    save_lines(lines, bench)
+    add(".option klu")
+    add(f".tran 0.5n {end_ns(plan):.1f}n")
     add("")
+    control_block(lines, bench, plan)
+    add(".end")
+    return "\n".join(lines) + "\n"
 
 
-def fold(lines, function, names, result, scale):
-    expression = names[0]
-    for name in names[1:]:
-        expression = f"{function}({expression},{name})"
-    lines.append(f".meas tran {result} param='{scale}*{expression}'")
+def static_deck(bench, title, levels, background, transient, wen_start=1):
+    plan = PLANS[bench]()
+    lines = []
+    add = lines.append
+    common_head(title, lines)
+    pin_sources(plan, lines, ["oen"] + HOST_PINS)
+    static_pins(lines, levels)
+    slice_instance(lines, {name: name for name in HOST_PINS + list(levels)})
+    initial_conditions(lines, background, wen_start)
+    save_lines(lines, bench)
+    lines.extend(transient)
+    add("")
+    control_block(lines, bench, plan)
+    add(".end")
+    return "\n".join(lines) + "\n"
+
+
+def slice_deck(pattern=True):
+    title = "Figtide slice: reset request, calibration, read-back" + (", checkerboard and inverse" if pattern else "")
+    return controller_deck("slice", title, slice_plan(pattern))
+
+
+def calibration_deck():
+    return controller_deck("calibration", "Figtide slice: reset request and calibration up to RDY")
+
+
+def read_deck(code):
+    levels = dict(STATIC_DEFAULT, trim0=code & 1, trim1=(code >> 1) & 1, trim2=(code >> 2) & 1)
+    end = end_ns(read_plan())
+    return static_deck("read", f"Figtide slice: words 1023 and 1015 read at trim code {code}", levels,
+                       cell_background, [".option klu", f".tran 0.2n {end:.1f}n"])
 
 
 def write_deck():
-    lines = []
-    add = lines.append
-    plan = WRITE_STEPS
-    common_head("Figtide slice: back-to-back writes of each polarity, half-selected cells read back", lines)
-    names = ["cen", "wen"] + [f"a{bit}" for bit in range(10)] + ["d0", "d1"]
-    pin_sources([dict(step, oen=0) for step in plan], lines, names + ["oen"])
-    static_pins(lines, dict(trim0=1, trim1=1, trim2=0, margin_en=0, margin_sign=0, ready=1))
-    slice_instance(lines, {name: name for name in names + ["trim0", "trim1", "trim2", "margin_en", "margin_sign", "ready"]})
-    initial_conditions(lines, write_background)
-    end_ns = rise_ns(len(plan) - 1) + PERIOD_NS / 2
-    saved = ["clk", "q0", "q1", "xslice.wl15", "xslice.wl14"]
-    save_lines(lines, saved, currents=False)
-    add("* The operating point of the whole slice did not converge at fs, so the run starts from")
-    add("* the initial conditions. The storage check at 0.5 ns shows every stored node at a rail.")
-    add(".option klu")
-    add(f".tran 0.2n {end_ns:.1f}n uic")
-    add("")
-    add("* flip time from the far-end wordline at 50% to the cell node at 50%")
-    flips = []
-    for step_index, (row, position, edge) in enumerate(((15, 7, "rise"), (14, 0, "fall"))):
-        start = rise_ns(step_index) - 1
-        for bit in range(2):
-            column = 8 * bit + position
-            name = f"flip_r{row}_c{column}"
-            add(f".meas tran {name} trig v(xslice.wl{row}) val='vdd/2' rise=1 td={start:.1f}n"
-                f" targ v(xslice.xarray.x_r{row}_c{column}.q) val='vdd/2' {edge}=1 td={start:.1f}n")
-            flips.append(name)
-    fold(lines, "max", flips, "flip_ns", "1e9")
-    add("")
-    read_checks(lines, plan, access=False, split=False)
-    midrail_check(lines, 0.5, end_ns - 0.5)
-    add(".end")
-    return "\n".join(lines) + "\n"
+    end = end_ns(write_plan())
+    transient = [
+        "* The run starts from the operating point with every storage node held. Started from",
+        "* the initial conditions alone (uic), the sense timing fired once at power-up and",
+        "* flipped q_int, which sat near mid-rail at 0.5 ns.",
+        ".option klu",
+        f".tran 0.2n {end:.1f}n",
+    ]
+    return static_deck("write", "Figtide slice: back-to-back writes of each polarity, half-selected cells read back",
+                       STATIC_DEFAULT, write_background, transient)
 
 
 def standby_deck():
-    lines = []
-    add = lines.append
-    plan = [dict(cen=1, wen=0, oen=0, a=address(15, 7), d=3, kind="idle") for _ in range(12)]
-    common_head("Figtide slice: standby with CEn high, WEn low and the clock running", lines)
-    names = ["cen", "wen"] + [f"a{bit}" for bit in range(10)] + ["d0", "d1"]
-    pin_sources(plan, lines, names + ["oen"])
-    static_pins(lines, dict(trim0=1, trim1=1, trim2=0, margin_en=0, margin_sign=0, ready=1))
-    slice_instance(lines, {name: name for name in names + ["trim0", "trim1", "trim2", "margin_en", "margin_sign", "ready"]})
-    initial_conditions(lines, cell_background, wen_start=0)
-    end_ns = rise_ns(len(plan) - 1) + PERIOD_NS / 2
-    save_lines(lines, ["clk"])
-    add(".option klu")
-    add(f".tran 0.5n {end_ns:.1f}n")
-    add("")
-    add("* mean supply over eight clock periods after two to settle")
-    supply_measures(lines, rise_ns(2) - PERIOD_NS / 2, rise_ns(10) - PERIOD_NS / 2, "1e6", "ua", "current_ua")
-    midrail_check(lines, 0.5, end_ns - 0.5)
-    add(".end")
-    return "\n".join(lines) + "\n"
+    end = end_ns(standby_plan())
+    return static_deck("standby", "Figtide slice: standby with CEn high, WEn low and the clock running",
+                       STATIC_DEFAULT, cell_background, [".option klu", f".tran 0.5n {end:.1f}n"], wen_start=0)
 
 
-DECKS = {"slice": lambda: deck(cycles()), "write": write_deck, "standby": standby_deck}
+DECKS = {"slice": slice_deck, "write": write_deck, "standby": standby_deck,
+         "calibration": calibration_deck, "read": read_deck}
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(DECKS), help="which deck to type out")
     parser.add_argument("output", help="deck to write, normally bench/BENCH.spice")
+    parser.add_argument("--code", type=int, choices=range(8), default=3, help="trim code of the read deck")
     args = parser.parse_args(argv)
-    text = DECKS[args.bench]()
+    text = read_deck(args.code) if args.bench == "read" else DECKS[args.bench]()
     try:
         with open(args.output, "w", encoding="ascii") as handle:
             handle.write(text)

@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# crossings.py  short slice benches at the corner crossings
+# ---------------------------------------------------------------------------
+"""Run the slice's short benches through signoff at the crossings of the corners."""
+
+import argparse
+import pathlib
+import subprocess
+import sys
+
+ROOT   = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = "signoff/figtide.toml"
+
+# name, corner of the limits, and what moves it to the crossing
+CROSSINGS = [
+    ("ss_1v62_85c", "ss", ["--at", "temp=85"]),
+    ("ff_1v62_85c", "ff", ["--at", "vdd=1.62"]),
+]
+
+# The sense offset row has samples. Two are the fewest that signoff takes, and
+# they stand for the short run of that bench.
+BENCHES = ["write", "standby", "snm", "sense"]
+SAMPLES = "2"
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--benches", nargs="+", choices=BENCHES, default=BENCHES)
+    parser.add_argument("--crossings", nargs="+", choices=[name for name, _, _ in CROSSINGS],
+                        default=[name for name, _, _ in CROSSINGS])
+    parser.add_argument("--jobs", default="2", help="simulations at once")
+    args = parser.parse_args(argv)
+
+    folder = ROOT / "build" / "crossings"
+    folder.mkdir(parents=True, exist_ok=True)
+    summary, failed = [], 0
+    for name, corner, moves in CROSSINGS:
+        if name not in args.crossings:
+            continue
+        command = ["signoff", "sim", CONFIG, *args.benches, "--corner", corner, *moves,
+                   "--samples", SAMPLES, "-j", args.jobs, "--out", str(folder / name)]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        log = " ".join(command) + "\n" + result.stdout + result.stderr
+        (folder / f"{name}.log").write_text(log)
+        rows = [line for line in result.stdout.splitlines() if line.startswith(("row ", "Not a sign-off"))]
+        summary.append(f"{name}: signoff sim exit {result.returncode}")
+        summary += [f"  {line}" for line in rows] or ["  no row was judged, see " + str(folder / f"{name}.log")]
+        failed += result.returncode != 0 or not rows
+
+    text = "\n".join(summary) + "\n"
+    (folder / "summary.txt").write_text(text)
+    print(text, end="")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
