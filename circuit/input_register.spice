@@ -3,7 +3,8 @@
 * ---------------------------------------------------------------------------
 
 * storage nodes of each flop xflop_NAME: master m1 m2, slave s1 and its output
-* storage node of the clock gate: enable_latched enable_latched_b
+* storage nodes of the clock gate: enable_latched enable_latched_b,
+* write_latched write_latched_b
 
 * ---------------------------------------------------------------------------
 * transmission-gate master-slave flop, rising edge
@@ -39,7 +40,7 @@ xksp  fs   clkp s1   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 
 .subckt input_register clk cen_in wen_in a_in0 a_in1 a_in2 a_in3 a_in4 a_in5 a_in6
 + a_in7 a_in8 a_in9 d_in0 d_in1 clk_gated a_reg0 a_reg1 a_reg2 a_reg3 a_reg4 a_reg5
-+ a_reg6 a_reg7 a_reg8 a_reg9 d_reg0 d_reg1 write vdd vss
++ a_reg6 a_reg7 a_reg8 a_reg9 d_reg0 d_reg1 write read vdd vss
 
 * clock input buffer
 xc1n  clk_b   clk     vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ light load on the clock pin
@@ -66,12 +67,12 @@ xgon  clk_gated gate_b vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0
 xgop  clk_gated gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * register clock phases
-xpnn  reg_clkn clk_gated vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 13 flops, about 20 fF a phase
+xpnn  reg_clkn clk_gated vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 12 flops, about 20 fF a phase
 xpnp  reg_clkn clk_gated vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xppn  reg_clkp reg_clkn vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xppp  reg_clkp reg_clkn vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* address, data and write enable
+* address and data
 xflop_a0  a_in0  a_reg0  reg_clkp reg_clkn vdd vss input_flop
 xflop_a1  a_in1  a_reg1  reg_clkp reg_clkn vdd vss input_flop
 xflop_a2  a_in2  a_reg2  reg_clkp reg_clkn vdd vss input_flop
@@ -84,10 +85,22 @@ xflop_a8  a_in8  a_reg8  reg_clkp reg_clkn vdd vss input_flop
 xflop_a9  a_in9  a_reg9  reg_clkp reg_clkn vdd vss input_flop
 xflop_d0  d_in0  d_reg0  reg_clkp reg_clkn vdd vss input_flop
 xflop_d1  d_in1  d_reg1  reg_clkp reg_clkn vdd vss input_flop
-xflop_we  wen_in wen_reg reg_clkp reg_clkn vdd vss input_flop
 
-* write, active high
-xwrn  write wen_reg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xwrp  write wen_reg vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* WEn is latched beside CEn while the clock is low, so that read and write are
+* settled before the clock rises and before any clocked enable that they gate.
+xwtn  wen_in  clk_b   write_latched_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ open while the clock is low
+xwtp  wen_in  clk_buf write_latched_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwin  write_latched write_latched_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwip  write_latched write_latched_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xwfn  write_keep write_latched vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ keeper, minimum
+xwfp  write_keep write_latched vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwkn  write_keep clk_buf write_latched_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwkp  write_keep clk_b   write_latched_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* read and write, active high
+xrdn  read  write_latched vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ replica start and read select gates
+xrdp  read  write_latched vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xwrn  write read vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ write pulse and wordline end gates
+xwrp  write read vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 .ends input_register

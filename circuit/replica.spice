@@ -11,14 +11,18 @@ xacc  rbl  rwl  node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122
 xpd   node vdd  vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13  $ bitcell pull-down, gate held on
 .ends replica_cell
 
-.subckt replica replica_start pre_b replica_fired vdd vss
+.subckt replica wl_enable_b write pre_b replica_fired vdd vss
 
-* replica wordline driver, light line of k cells near it
-xwdn  rwl_b replica_start vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xwdp  rwl_b replica_start vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xwen  rwl   rwl_b         vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xwep  rwl   rwl_b         vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-crwl  rwl   vss 10f
+* The replica wordline rises with the wordline enable in a read and falls as
+* soon as the detector fires, so the replica bitline swings only a little past
+* the trip point.
+xwn1  rwl   wl_enable_b   vss   vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xwn2  rwl   write         vss   vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xwn3  rwl   replica_fired vss   vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xwp1  rwl   wl_enable_b   rwl_1 vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=0.58  pd=8.58 ps=4.29  $ three in series into five cell gates
+xwp2  rwl_1 write         rwl_2 vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=0.58  as=0.58  pd=4.29 ps=4.29
+xwp3  rwl_2 replica_fired vdd   vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=0.58  as=1.16  pd=4.29 ps=8.58
+crwl  rwl   vss {10f*cvpp_cor}
 
 * k replica cells, k sets the trip at the array's split
 xk1   rbl rwl vdd vss replica_cell
@@ -26,23 +30,17 @@ xk2   rbl rwl vdd vss replica_cell
 xk3   rbl rwl vdd vss replica_cell
 xk4   rbl rwl vdd vss replica_cell
 xk5   rbl rwl vdd vss replica_cell
-xk6   rbl rwl vdd vss replica_cell
-xk7   rbl rwl vdd vss replica_cell
-xk8   rbl rwl vdd vss replica_cell
 
 * the rest of the replica column, off cells and wire
-xoff  rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=120 ad=0.061 as=0.122 pd=0.71 ps=1.42  $ 120 off access devices
-crbl  rbl vss 58f
+xoff  rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=123 ad=0.061 as=0.122 pd=0.71 ps=1.42  $ 123 off access devices
+crbl  rbl vss {97f*cvpp_cor}
 
 * replica bitline precharge
-xpre  rbl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre  rbl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ restores the line early in the low phase
 
-* detector, trips high so that it fires early
-xdtp  rdet rbl vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ strong pull-up raises the trip point
-xdtn  rdet rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2n  rdet_b rdet vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xd2p  rdet_b rdet vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ skewed for the falling output
-xd3n  replica_fired rdet_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xd3p  replica_fired rdet_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* The detector output starts the trim stage directly. It trips high, so the
+* replica bitline needs only part of its swing.
+xdtp  replica_fired rbl vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ pull-up sets the trip point
+xdtn  replica_fired rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends replica

@@ -14,7 +14,7 @@ xp1   nb   pd_enable vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.
 xp2   nb   x         vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp3   nb   y         vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdn   line nb        vss  vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdp   line nb        vdd  vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  $ rising edge into 32 row gates and 384 um
+xdp   line nb        vdd  vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  $ rising edge into 32 row gates and 413 um
 .ends row_decoder_pre2
 
 * ---------------------------------------------------------------------------
@@ -31,7 +31,7 @@ xp2   nb   x         vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.
 xp3   nb   y         vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp4   nb   z         vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdn   line nb        vss  vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdp   line nb        vdd  vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  $ rising edge into 16 row gates and 384 um
+xdp   line nb        vdd  vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  $ rising edge into 16 row gates and 413 um
 .ends row_decoder_pre3
 
 * ---------------------------------------------------------------------------
@@ -47,20 +47,20 @@ xs1   dyn  pc        s1   vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=
 xs2   s1   pb        s2   vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.218 as=0.218 pd=1.79 ps=1.79
 xs3   s2   pa        vss  vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.218 as=0.435 pd=1.79 ps=3.58
 xin   dyn_b dyn      vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xip   dyn_b dyn      vdd  vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ skewed for the rising select
-xen1  wl_b dyn_b     en1  vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29
-xen2  en1  wl_enable vss  vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.29  as=0.58  pd=2.29 ps=4.58  $ kept small, 128 of them load the enable
-xep1  wl_b dyn_b     vdd  vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xep2  wl_b wl_enable vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdp   wl   wl_b      vdd  vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64  as=4.64  pd=32.6 ps=32.6  $ full row, about 0.45 pF
-xdn   wl   wl_b      vss  vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+xip   dyn_b dyn      vdd  vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ skewed for the rising select
+xen1  wl_b dyn_b     en1  vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.435 pd=6.58 ps=3.29
+xen2  en1  wl_enable vss  vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.435 as=0.87  pd=3.29 ps=6.58  $ stack of two into the driver gates
+xep1  wl_b dyn_b     vdd  vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xep2  wl_b wl_enable vdd  vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ ends the read wordline soon after sae
+xdp   wl   wl_b      vdd  vdd sky130_fd_pr__pfet_01v8 w=30.0 l=0.15 ad=8.7   as=8.7   pd=60.6 ps=60.6  $ full row, about 0.45 pF, up before code 0 fires
+xdn   wl   wl_b      vss  vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.15 ad=4.64  as=4.64  pd=32.6 ps=32.6  $ quick turn-off caps the bitline swing
 .ends row_decoder_row
 
 * ---------------------------------------------------------------------------
 * slice rows 112 to 127
 * ---------------------------------------------------------------------------
 
-.subckt row_decoder a_reg3 a_reg4 a_reg5 a_reg6 a_reg7 a_reg8 a_reg9 pd_enable wl_enable
+.subckt row_decoder a_reg3 a_reg4 a_reg5 a_reg6 a_reg7 a_reg8 a_reg9 pd_enable wl_enable_b
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
 
 * address complements
@@ -101,7 +101,8 @@ xpc5  a_reg9 ab8    a_reg7 pd_enable pc5 vdd vss row_decoder_pre3
 xpc6  a_reg9 a_reg8 ab7    pd_enable pc6 vdd vss row_decoder_pre3
 xpc7  a_reg9 a_reg8 a_reg7 pd_enable pc7 vdd vss row_decoder_pre3
 
-* predecode line loads: the other rows' NAND3 gates and 384 um of wire each
+* Predecode line loads: the other rows' NAND3 gates. Wire estimates: 413 um
+* of metal2 along the drawn rows, 0.15 fF/um.
 xlpa0 vss pa0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=28 ad=0.218 as=0.218 pd=1.79 ps=1.79
 xlpa1 vss pa1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=28 ad=0.218 as=0.218 pd=1.79 ps=1.79
 xlpa2 vss pa2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=28 ad=0.218 as=0.218 pd=1.79 ps=1.79
@@ -117,36 +118,35 @@ xlpc3 vss pc3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=16 ad=0.218 as=0.21
 xlpc4 vss pc4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=16 ad=0.218 as=0.218 pd=1.79 ps=1.79
 xlpc5 vss pc5 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=16 ad=0.218 as=0.218 pd=1.79 ps=1.79
 xlpc6 vss pc6 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=16 ad=0.218 as=0.218 pd=1.79 ps=1.79
-cpa0  pa0 vss 58f
-cpa1  pa1 vss 58f
-cpa2  pa2 vss 58f
-cpa3  pa3 vss 58f
-cpb0  pb0 vss 58f
-cpb1  pb1 vss 58f
-cpb2  pb2 vss 58f
-cpb3  pb3 vss 58f
-cpc0  pc0 vss 58f
-cpc1  pc1 vss 58f
-cpc2  pc2 vss 58f
-cpc3  pc3 vss 58f
-cpc4  pc4 vss 58f
-cpc5  pc5 vss 58f
-cpc6  pc6 vss 58f
-cpc7  pc7 vss 58f
+cpa0  pa0 vss {62f*cvpp_cor}
+cpa1  pa1 vss {62f*cvpp_cor}
+cpa2  pa2 vss {62f*cvpp_cor}
+cpa3  pa3 vss {62f*cvpp_cor}
+cpb0  pb0 vss {62f*cvpp_cor}
+cpb1  pb1 vss {62f*cvpp_cor}
+cpb2  pb2 vss {62f*cvpp_cor}
+cpb3  pb3 vss {62f*cvpp_cor}
+cpc0  pc0 vss {62f*cvpp_cor}
+cpc1  pc1 vss {62f*cvpp_cor}
+cpc2  pc2 vss {62f*cvpp_cor}
+cpc3  pc3 vss {62f*cvpp_cor}
+cpc4  pc4 vss {62f*cvpp_cor}
+cpc5  pc5 vss {62f*cvpp_cor}
+cpc6  pc6 vss {62f*cvpp_cor}
+cpc7  pc7 vss {62f*cvpp_cor}
 
 * local wordline enable of the slice's 16 rows
-xle1n wle_local_b wl_enable   vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xle1p wle_local_b wl_enable   vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xle2n wle_local   wle_local_b vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 enable gates and 48 um
-xle2p wle_local   wle_local_b vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-cle   wle_local   vss 8f
+xle2n wle_local   wl_enable_b vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 enable gates and 52 um, quick fall ends the read
+xle2p wle_local   wl_enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ rise is not timed, the decode is later
+cle   wle_local   vss {8f*cvpp_cor}
 
-* enable line loads: the other 112 rows, seven other local enable drivers, 384 um of wire
-xlpd  vdd pd_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=112 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlwen vss wl_enable vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 m=7   ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlwep vdd wl_enable vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 m=7   ad=0.58 as=0.58 pd=4.58 ps=4.58
-cpd   pd_enable vss 58f
-cwle  wl_enable vss 58f
+* Enable line loads: the other 112 rows, seven other local enable inverters.
+* Wire estimates: 413 um of metal2 on each line along the drawn rows, 0.15 fF/um.
+xlpd  vdd pd_enable   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=112 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlwen vss wl_enable_b vss vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 m=7   ad=1.45 as=1.45 pd=10.6 ps=10.6
+xlwep vdd wl_enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 m=7   ad=1.16 as=1.16 pd=8.58 ps=8.58
+cpd   pd_enable   vss {62f*cvpp_cor}
+cwle  wl_enable_b vss {62f*cvpp_cor}
 
 * slice rows
 xrow0  pa0 pb0 pc7 pd_enable wle_local wl0  vdd vss row_decoder_row

@@ -15,16 +15,16 @@
 * input registers and clock gate
 xinput clk cen wen a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 d0 d1 clk_gated
 + a_reg0 a_reg1 a_reg2 a_reg3 a_reg4 a_reg5 a_reg6 a_reg7 a_reg8 a_reg9 d_reg0 d_reg1
-+ write vdd_io vss input_register
++ write read vdd_io vss input_register
 
 * sense timing
-xtiming clk_gated write sae pd_enable wl_enable replica_start write_pulse pre_b
+xtiming clk_gated write sense_fire pd_enable wl_enable_b write_pulse pre_b
 + vdd_timing vss timing_control
-xreplica replica_start pre_b replica_fired vdd_timing vss replica
-xtrim replica_fired trim0 trim1 trim2 sae vdd_timing vss trim_delay
+xreplica wl_enable_b write pre_b replica_fired vdd_timing vss replica
+xtrim replica_fired trim0 trim1 trim2 clk_gated wl_enable_b sense_fire sae vdd_timing vss trim_delay
 
 * rows 112 to 127
-xdecoder a_reg3 a_reg4 a_reg5 a_reg6 a_reg7 a_reg8 a_reg9 pd_enable wl_enable
+xdecoder a_reg3 a_reg4 a_reg5 a_reg6 a_reg7 a_reg8 a_reg9 pd_enable wl_enable_b
 + wl_drive0 wl_drive1 wl_drive2 wl_drive3 wl_drive4 wl_drive5 wl_drive6 wl_drive7 wl_drive8 wl_drive9 wl_drive10 wl_drive11 wl_drive12 wl_drive13 wl_drive14 wl_drive15 
 + vdd_decoder vss row_decoder
 
@@ -74,7 +74,7 @@ xcolload15 bl_array15 blb_array15 bl15 blb15 vdd_array vss column_load
 xprecharge pre_b bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 
 + sense_p0 sense_n0 sense_p1 sense_n1 vdd_array vss precharge
-xmux a_reg0 a_reg1 a_reg2 pd_enable write_pulse bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 
+xmux a_reg0 a_reg1 a_reg2 pd_enable read write bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 
 + sense_p0 sense_n0 sense_p1 sense_n1 bl_write0 blb_write0 bl_write1 blb_write1
 + vdd_column vss column_mux

@@ -2,39 +2,54 @@
 * timing_control.spice  wordline enable, write pulse and precharge timing
 * ---------------------------------------------------------------------------
 
-.subckt timing_control clk_gated write sae pd_enable wl_enable replica_start
+.subckt timing_control clk_gated write sense_fire pd_enable wl_enable_b
 + write_pulse pre_b vdd vss
 
 * decode enable, clock delayed past the address registers
-xd1n  d1        clk_gated vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd1p  d1        clk_gated vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xd2n  d2        d1        vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2p  d2        d1        vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xd1n  d1        clk_gated vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1p  d1        clk_gated vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xd2n  d2        d1        vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2p  d2        d1        vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xd3n  d3        d2        vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 xd3p  d3        d2        vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
 xd4n  pd_enable d3        vss vss sky130_fd_pr__nfet_01v8 w=8.0  l=0.15 ad=2.32  as=2.32  pd=16.6 ps=16.6  $ 128 row precharge gates and the predecoders
 xd4p  pd_enable d3        vdd vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64  as=4.64  pd=32.6 ps=32.6
 
-* bitline precharge, released with the clock and restored after the decode enable falls
-xp1n1 p1        clk_gated vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-xp1n2 p1        pd_enable vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+* Bitline precharge, released with the clock and restored after the decode
+* enable falls. A write restores its bitlines as soon as the write pulse ends
+* (wrel_b low), which leaves a full-swing bitline the rest of the cycle.
+xp1n1 p1        clk_gated p1s vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29
+xp1n2 p1        pd_enable p1s vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29
+xp1n3 p1s       wrel_b    vss vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.435 as=0.87  pd=3.29 ps=6.58  $ in series with both
 xp1p1 p1        clk_gated p1m vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74  as=0.87  pd=12.6 ps=6.29  $ two in series
 xp1p2 p1m       pd_enable vdd vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=0.87  as=1.74  pd=6.29 ps=12.6
-xp2n  pre_b     p1        vss vss sky130_fd_pr__nfet_01v8 w=10.0 l=0.15 ad=2.9   as=2.9   pd=20.6 ps=20.6  $ full-row precharge line, about 1 pF
-xp2p  pre_b     p1        vdd vdd sky130_fd_pr__pfet_01v8 w=20.0 l=0.15 ad=5.8   as=5.8   pd=40.6 ps=40.6
-xp4n  pre_off   p1        vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ taken ahead of the heavy line
-xp4p  pre_off   p1        vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xp1p3 p1        wrel_b    vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 
-* write pulse width, long-channel chain
-xw1n  w1        clk_gated vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long channel sets the pulse width
-xw1p  w1        clk_gated vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xw2n  w2        w1        vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw2p  w2        w1        vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xw3n  w3        w2        vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw3p  w3        w2        vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xw4n  wdone     w3        vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw4p  wdone     w3        vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6  ad=0.244 as=0.244 pd=2.26 ps=2.26
-* write done, write and wdone
+xp2n  pre_b     p1        vss vss sky130_fd_pr__nfet_01v8 w=6.0  l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6  $ full-row precharge line, about 0.45 pF
+xp2p  pre_b     p1        vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48  as=3.48  pd=24.6 ps=24.6
+
+* Write wordline timer. The node is discharged through a copy of the cell's
+* read stack, so the write wordline lasts longer where the cell flips slower
+* and half-selected bitlines fall by about the same amount at every corner.
+xwt_pre  wtimer   pd_enable vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ restores the node in the low phase
+xwt_sw   wtimer   pd_enable wt_foot  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
+xwt_acc  wt_foot  vdd       wt_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71  $ bitcell access device
+xwt_pd   wt_stack vdd       vss      vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26  $ bitcell pull-down device
+xwt_cap  vss      wtimer    vss      vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.75 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ gate capacitor, sets the wordline width
+xwd_n    wdone    wtimer    vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ trips high on the falling node
+xwd_p    wdone    wtimer    vdd      vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xw5n  w5        wdone     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ releases the write bus as the far wordline falls
+xw5p  w5        wdone     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.0  ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* write release, write and the write pulse over
+xw5in w5_b      w5        vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xw5ip w5_b      w5        vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xwrn1 wrel_b    write     wrel_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
+xwrn2 wrel_m    w5_b      vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26
+xwrp1 wrel_b    write     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xwrp2 wrel_b    w5_b      vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* write end, write and wdone
 xwan1 wend_b    write     wend_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
 xwan2 wend_mid  wdone     vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26
 xwap1 wend_b    write     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -42,44 +57,36 @@ xwap2 wend_b    wdone     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244
 xwin  wend      wend_b    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xwip  wend      wend_b    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* write pulse, precharge off and write and not done
-xwdbn wdone_b   wdone     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xwdbp wdone_b   wdone     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xwpn1 wp_b      pre_off   wp_m1 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29  $ three in series
-xwpn2 wp_m1     write     wp_m2 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.435 as=0.435 pd=3.29 ps=3.29
-xwpn3 wp_m2     wdone_b   vss   vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xwpp1 wp_b      pre_off   vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwpp2 wp_b      write     vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwpp3 wp_b      wdone_b   vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwon  write_pulse wp_b    vss vss sky130_fd_pr__nfet_01v8 w=6.0  l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  $ 32 write drivers and the column write gates
-xwop  write_pulse wp_b    vdd vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
+* The write pulse opens with the decode enable, once the column decode has
+* settled, and closes one long stage after the wordline end.
+xwpn1 wp_b      pd_enable wp_m1 vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29  $ three in series
+xwpn2 wp_m1     write     wp_m2 vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xwpn3 wp_m2     w5        vss   vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xwpp1 wp_b      pd_enable vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwpp2 wp_b      write     vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwpp3 wp_b      w5        vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwon  write_pulse wp_b    vss vss sky130_fd_pr__nfet_01v8 w=8.0  l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ 32 write drivers and the column write gates
+xwop  write_pulse wp_b    vdd vdd sky130_fd_pr__pfet_01v8 w=20.0 l=0.15 ad=5.8  as=5.8  pd=40.6 ps=40.6
 
-* 30 other write drivers and 820 um of wire on the write pulse line
-xwpl  vss write_pulse vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 m=60 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwpl  write_pulse vss 120f
+* Loads of the other 30 bits: write driver gates and write-through inputs.
+* Wire estimate: 640 um of metal2 across the drawn columns, 0.15 fF/um.
+xwpl_n  vss write_pulse vss vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 m=60 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xwpl_p  vdd write_pulse vdd vdd sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 m=60 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xwpl_1  vss write_pulse vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=30 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xwpl_0  vss write_pulse vss vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 m=30 ad=0.435 as=0.435 pd=3.58 ps=3.58
+cwpl    write_pulse vss {96f*cvpp_cor}
 
-* wordline enable, clock high and no sense enable and no write done
-xcbn  clk_n     clk_gated vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcbp  clk_n     clk_gated vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xenn1 wle_raw     clk_n     vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenn2 wle_raw     sae       vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenn3 wle_raw     wend      vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenp1 wle_raw     clk_n     en_m1 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29  $ three in series
-xenp2 en_m1     sae       en_m2 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.435 as=0.435 pd=3.29 ps=3.29
-xenp3 en_m2     wend      vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xe1n  wle_n     wle_raw     vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xe1p  wle_n     wle_raw     vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xe2n  wl_enable wle_n     vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 128 wordline nand gates
-xe2p  wl_enable wle_n     vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-
-* replica start, reads only
-xrdn  read      write     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrdp  read      write     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xrsn1 rs_b      wle_raw     rs_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
-xrsn2 rs_m      read      vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26
-xrsp1 rs_b      wle_raw     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xrsp2 rs_b      read      vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xr1n  replica_start rs_b  vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ replica wordline driver input
-xr1p  replica_start rs_b  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Wordline enable, active low: clock high, no sense fire and no write end.
+* The read end is taken from the trim stage ahead of the sense-enable tree,
+* and each row group needs one local inverter, so the far-end wordline falls
+* soon after SAE. The clock sets the line through one gate.
+xsbn1 stop_b    sense_fire vss  vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsbn2 stop_b    wend       vss  vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsbp1 stop_b    sense_fire sb_m vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29  $ two in series, rise is not timed
+xsbp2 sb_m      wend       vdd  vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
+xe1n  wl_enable_b clk_gated e_m vss sky130_fd_pr__nfet_01v8 w=8.0  l=0.15 ad=2.32 as=1.16 pd=16.6 ps=8.29  $ two in series into eight local inverters and 413 um
+xe2n  e_m       stop_b     vss  vss sky130_fd_pr__nfet_01v8 w=8.0  l=0.15 ad=1.16 as=2.32 pd=8.29 ps=16.6
+xe1p  wl_enable_b clk_gated vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ clears the line in the low phase
+xe2p  wl_enable_b stop_b    vdd vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ quick rise ends the read wordline
 
 .ends timing_control

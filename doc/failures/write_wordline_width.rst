@@ -1,0 +1,25 @@
+===============================================
+Write wordline too long for half-selected lines
+===============================================
+
+1. Failure
+==========
+
+With the write wordline timed by a chain of long-channel inverters, a scratch write run left the
+half-selected bitlines at 0.79 V at ss and 0.99 V at sf, against 1.2 V. The wordline lasted
+1.17 ns at ss and 0.59 ns at ff, so it followed the logic corner and not the cell.
+
+2. Cause
+========
+
+The half-selected lines fall at the cell's read current for as long as the wordline is on. A
+logic delay is long where the cell is fast at sf and short where it is slow at fs.
+
+3. Fix
+======
+
+The write wordline end is a node discharged through a copy of the cell's read stack from the
+decode enable, sized so that the wordline lasts about 1.7 times the flip time at every corner
+(tt 0.44 ns against a flip of 0.26 ns, fs 0.60 against 0.38). The half-selected lines then ended
+at 1.39 V at tt and at 1.20 V at sf, the lowest. Twice the flip time, as first planned, would
+have taken them under 1.2 V at sf and ss, so the half-selected row decided the width.
