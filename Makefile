@@ -9,9 +9,11 @@ CALIB_RTL   := rtl/calib_ctrl.sv
 CORNER      ?= tt
 
 .PHONY: all generated logic test test-python test-logic slice signoff check clean
-.PHONY: trim-sweep trim-sweep-all crossings calibrate-then-move slice-mismatch
+.PHONY: trim-sweep trim-sweep-all crossings calibrate-then-move slice-mismatch extract
 
-all: generated logic
+all: generated logic layout
+
+include layout/layout.mk
 
 # ---------------------------------------------------------------------------
 # generated netlists and decks, committed beside their scripts
@@ -64,8 +66,13 @@ slice: all
 # Each transistor bench holds about 2.5 GB in ngspice, so at most six run at once.
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
+# every configuration in signoff/, each run whole; a failed one fails the target at the end
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run $(CONFIG) -j $(JOBS)
+	@failed=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; signoff run $$config -j $(JOBS) || failed=1; \
+	done; exit $$failed
 
 check: all test signoff
 	@echo "signoff/pending:"
@@ -75,23 +82,27 @@ check: all test signoff
 # runs outside CI, each with its results and a summary table in build/
 # ---------------------------------------------------------------------------
 
+# The runs outside CI simulate the drawn array's extraction, as sign-off does.
+extract: layout
+	signoff extract signoff/array.toml bitcell_array
+
 # split at every trim code, at one corner of the limits or at all of them
-trim-sweep: all
+trim-sweep: all extract
 	$(PYTHON) scripts/trim_sweep.py --corner $(CORNER)
 
-trim-sweep-all: all
+trim-sweep-all: all extract
 	$(PYTHON) scripts/trim_sweep.py --corner all
 
-# short benches at the crossings ss 1.62 V 85 C and ff 1.62 V 85 C, failing on a missed row
-crossings: all
+# the slice and the short benches at the crossings ss 1.62 V 85 C and ff 1.62 V 85 C, failing on a missed row
+crossings: all extract
 	$(PYTHON) scripts/crossings.py
 
 # calibration at one supply and temperature extreme, reads at the other
-calibrate-then-move: all
+calibrate-then-move: all extract
 	$(PYTHON) scripts/calibrate_then_move.py
 
 # whole slice at tt over five seeded mismatch samples
-slice-mismatch: all
+slice-mismatch: all extract
 	$(PYTHON) scripts/slice_mismatch.py
 
 clean:

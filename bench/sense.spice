@@ -21,11 +21,25 @@ vlevel_n     level_n      0            pwl(
 +  0n        {vdd}        170.5n    {vdd}        320.5n    {vdd-0.150}  320.6n    {vdd}
 +  332.5n    {vdd}        722.5n    {vdd-0.195}  722.6n    {vdd})
 
-* bitline estimate of 140 fF, held at its level through 1 kohm
-rbitline_p   level_p      bitline_p    1k
-rbitline_n   level_n      bitline_n    1k
-cbitline_p   bitline_p    0            140f
-cbitline_n   bitline_n    0            140f
+* The line that ramps is held at its level through 1 kohm. The line that stays
+* high in a margin window floats, as in a read, so that the margin's charge
+* stays on it: it is precharged in every reset phase and let go when pre_b
+* rises. The p line floats in the window expecting 1, the n line in the window
+* expecting 0; with the margin off both are held.
+vhold_p      hold_p       0            pwl(0n {vdd} 320.5n {vdd} 320.6n 0 722.5n 0 722.6n {vdd})
+vhold_n      hold_n       0            pwl(0n {vdd} 722.5n {vdd} 722.6n 0)
+shold_p      level_p      bitline_p    hold_p 0 hold_switch
+shold_n      level_n      bitline_n    hold_n 0 hold_switch
+.model hold_switch sw vt={vdd/2} vh=0.1 ron=1k roff=1e12
+
+* Selected bitline, 98 fF: with the pass gate, sense node and precharge
+* devices here, the capacitance that the margin's charge spreads over in the
+* slice with the extracted array, fitted to the margin's drop of the high
+* bitline there at tt (wire estimate, so it follows the kit's cap corner).
+cbitline_p   bitline_p    0            {98f*cvpp_cor}
+cbitline_n   bitline_n    0            {98f*cvpp_cor}
+xprebl_p     bitline_p    pre_b        vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.122   as=0.061   pd=1.42   ps=0.71   nf=1
+xprebl_n     bitline_n    pre_b        vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.122   as=0.061   pd=1.42   ps=0.71   nf=1
 
 * selected read pass gates
 xread_p      bitline_p    read_b       sense_p      vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26   nf=1
@@ -70,7 +84,12 @@ rmargin_en   en_source    margin_en    100
 vmargin_sign sign_source  0            pwl(0n 0 320.5n 0 320.6n {vdd} 722.5n {vdd} 722.6n 0)
 rmargin_sign sign_source  margin_sign  100
 
-* read selected, precharge off, no write, output enabled
+* precharge low for 0.5 ns of each cycle after the amplifier resets, off 1.4 ns
+* before sense-enable rises
+vpre_b       pre_b_source 0            pulse({vdd} 0 2n 100p 100p 500p 3n)
+rpre_b       pre_b_source pre_b        100
+
+* read selected, no write, output enabled
 vlow         low_source   0            0
 rread        low_source   read_b       100
 rd_reg       low_source   d_reg        100
@@ -78,11 +97,10 @@ rwrite       low_source   write_pulse  100
 rcen         low_source   cen          100
 roen         low_source   oen          100
 vhigh        high_source  0            {vdd}
-rpre         high_source  pre_b        100
 rready       high_source  ready        100
 
 * amplifier, its output driver and the pin load
-xsense       sense_p sense_n sae margin_en margin_sign d_reg write_pulse q_int vdd 0 sense_amp
+xsense       sense_p sense_n sae margin_en margin_sign pre_b d_reg write_pulse q_int vdd 0 sense_amp
 xdriver      q_int cen oen ready q vdd 0 output_driver
 cpin         q            0            20f
 

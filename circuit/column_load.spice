@@ -5,9 +5,9 @@
 * Each line is four pi sections of wire, 362 um of metal2 at 0.26 um for the
 * 112 rows at the drawn 3.23 um pitch, with 14 off cells at each end and 28 at
 * each inner node. Wire estimate: 0.756 fF a row, the wiring capacitance that
-* the extraction of the drawn array gives its own bitlines. The off cells store 0, so their access devices pull bl down and
-* blb up, both against a read of 1. Zeros are the usual background of a
-* cleared memory.
+* the extraction of the drawn array gives its own bitlines. The off cells
+* store 0, so their access devices pull bl down and blb up, both against a
+* read of 1. Zeros are the usual background of a cleared memory.
 
 .subckt column_load bl_array blb_array bl_mux blb_mux vdd vss
 

@@ -2,7 +2,7 @@
 * sense_amp.spice  StrongARM sense amplifier with margin and output latch
 * ---------------------------------------------------------------------------
 
-.subckt sense_amp sense_p sense_n sae margin_en margin_sign d_reg write_pulse q_int vdd vss
+.subckt sense_amp sense_p sense_n sae margin_en margin_sign pre_b d_reg write_pulse q_int vdd vss
 
 * storage nodes: q_int q_int_b
 
@@ -12,14 +12,6 @@ xtail          tail         sae         vss          vss sky130_fd_pr__nfet_01v8
 * input pair
 xinput_p       int_p        sense_p     tail         vss sky130_fd_pr__nfet_01v8 w=3     l=0.3   ad=0.87    as=0.87    pd=6.58   ps=6.58   nf=1  $ L above minimum for offset
 xinput_n       int_n        sense_n     tail         vss sky130_fd_pr__nfet_01v8 w=3     l=0.3   ad=0.87    as=0.87    pd=6.58   ps=6.58   nf=1  $ L above minimum for offset
-
-* The margin pair copies the input pair. With the margin on, one of its gates
-* sits at vdd and the other at the reference, 5% of vdd lower, so the
-* amplifier balances when the sense inputs carry the same two voltages the
-* other way round, whatever the corner and tail current. Both gates are
-* grounded with the margin off.
-xmargin_p      int_p        gate_p      tail         vss sky130_fd_pr__nfet_01v8 w=3     l=0.3   ad=0.87    as=0.87    pd=6.58   ps=6.58   nf=1  $ copy of the input device
-xmargin_n      int_n        gate_n      tail         vss sky130_fd_pr__nfet_01v8 w=3     l=0.3   ad=0.87    as=0.87    pd=6.58   ps=6.58   nf=1  $ copy of the input device
 
 * cross-coupled latch
 xlatch_np      out_b        out         int_p        vss sky130_fd_pr__nfet_01v8 w=3.5   l=0.15  ad=1.015   as=1.015   pd=7.58   ps=7.58   nf=1  $ wide, its offset reaches the input almost unscaled
@@ -34,64 +26,49 @@ xreset_ip      int_p        sae         vdd          vdd sky130_fd_pr__pfet_01v8
 xreset_in      int_n        sae         vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ minimum, low sae load
 
 * ---------------------------------------------------------------------------
-* Margin reference and select
+* Margin by charge injection
 * ---------------------------------------------------------------------------
 
-* Reference divider of twenty equal units, 36 uA with the margin on. The chain
-* is kept at 50 kohm so that the kick of one evaluation settles within a 2.3 ns
-* reset phase.
-xunit0         vdd          reference   vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ top unit, 2.5 kohm, sets the margin step
-xunit1         reference    chain1      vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
-xunit2         chain1       chain2      vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
-xunit3         chain2       chain3      vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
-xunit4         chain3       chain4      vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
-xunit5         chain4       chain5      vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
-xunit6         chain5       chain6      vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
-xunit7         chain6       chain7      vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
-xunit8         chain7       chain8      vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
-xunit9         chain8       chain9      vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
-xunit10        chain9       chain10     vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
-xunit11        chain10      chain11     vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
-xunit12        chain11      chain12     vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
-xunit13        chain12      chain13     vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
-xunit14        chain13      chain14     vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
-xunit15        chain14      chain15     vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
-xunit16        chain15      chain16     vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
-xunit17        chain16      chain17     vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
-xunit18        chain17      chain18     vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
-xunit19        chain18      foot        vss          sky130_fd_pr__res_high_po w=0.5   l=2.68  $ equal units, the ratio sets the margin
-xfoot          foot         margin_en   vss          vss sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   nf=1  $ about 1% of the chain, no current with the margin off
-xhold          vss          reference   vss          vss sky130_fd_pr__nfet_01v8 w=4     l=4     ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1  $ 130 fF, as a bitline behind its pass gate
-
-* select decode
-xen_inv_n      en_b         margin_en   vss          vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
-xen_inv_p      en_b         margin_en   vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
+* With the margin on, the plate under the sense node that should stay high
+* falls by vdd once the precharge is off, and takes a charge of vdd times the
+* plate capacitance from that node and the bitline it selects. The high line
+* then starts the read lower by the plate's share of their capacitance, and
+* the amplifier decides as in any read, on a split at least 90 mV smaller.
+* The margin is a capacitance ratio times vdd, and the amplifier's balance
+* does not enter it.
+* The plate rises again with the precharge, which restores the line.
+* Expecting 1 lowers sense_p.
 xsign_inv_n    sign_b       margin_sign vss          vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
 xsign_inv_p    sign_b       margin_sign vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
-xweaken_p_n0   weaken_p_b   margin_en   weaken_p_s   vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
-xweaken_p_n1   weaken_p_s   margin_sign vss          vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
-xweaken_p_p0   weaken_p_b   margin_en   vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
-xweaken_p_p1   weaken_p_b   margin_sign vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
-xweaken_n_n0   weaken_n_b   margin_en   weaken_n_s   vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
-xweaken_n_n1   weaken_n_s   sign_b      vss          vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
-xweaken_n_p0   weaken_n_b   margin_en   vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
-xweaken_n_p1   weaken_n_b   sign_b      vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
 
-* Each margin gate is loaded like a sense node behind the column mux: two
-* switches and six dummies the size of a read pass gate, and one the size of
-* a precharge device. The gates then take the same kick from the falling tail
-* as the sense inputs, which would otherwise pull the margin down by a
-* quarter. Expecting 1 puts the reference on the p side.
-xlow_p         gate_p       weaken_p_b  reference    vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26   nf=1  $ read pass gate size
-xhigh_p        gate_p       weaken_n_b  vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26   nf=1  $ read pass gate size
-xoff_p         gate_p       en_b        vss          vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ grounds the gate with the margin off
-xidle_p        gate_p       vdd         vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26   nf=1  m=6  $ idle pass gates
-xpre_p         gate_p       vdd         vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.122   as=0.061   pd=1.42   ps=0.71   nf=1  $ sense node precharge
-xlow_n         gate_n       weaken_n_b  reference    vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26   nf=1  $ read pass gate size
-xhigh_n        gate_n       weaken_p_b  vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26   nf=1  $ read pass gate size
-xoff_n         gate_n       en_b        vss          vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ grounds the gate with the margin off
-xidle_n        gate_n       vdd         vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26   nf=1  m=6  $ idle pass gates
-xpre_n         gate_n       vdd         vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.122   as=0.061   pd=1.42   ps=0.71   nf=1  $ sense node precharge
+* p plate: NAND3 of margin_en, margin_sign and pre_b, then two inverters
+xkp_n1         kp1          margin_en   kp_s1        vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.0609  pd=1.42   ps=0.71   nf=1  $ minimum, a static select with a slow edge
+xkp_n2         kp_s1        margin_sign kp_s2        vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.0609  as=0.0609  pd=0.71   ps=0.71   nf=1  $ minimum, a static select with a slow edge
+xkp_n3         kp_s2        pre_b       vss          vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.0609  as=0.1218  pd=0.71   ps=1.42   nf=1  $ minimum, a static select with a slow edge
+xkp_p1         kp1          margin_en   vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ minimum
+xkp_p2         kp1          margin_sign vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ minimum
+xkp_p3         kp1          pre_b       vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ minimum
+xkp_i1n        kp2          kp1         vss          vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ delay, so the plate falls after the precharge is off
+xkp_i1p        kp2          kp1         vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ delay, so the plate falls after the precharge is off
+xkp_i2n        plate_p      kp2         vss          vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nf=1  $ drives the plate rail to rail
+xkp_i2p        plate_p      kp2         vdd          vdd sky130_fd_pr__pfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1  $ holds the plate at vdd while the margin is off
+
+* n plate: the same with sign_b
+xkn_n1         kn1          margin_en   kn_s1        vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.0609  pd=1.42   ps=0.71   nf=1  $ minimum, a static select with a slow edge
+xkn_n2         kn_s1        sign_b      kn_s2        vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.0609  as=0.0609  pd=0.71   ps=0.71   nf=1  $ minimum, a static select with a slow edge
+xkn_n3         kn_s2        pre_b       vss          vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.0609  as=0.1218  pd=0.71   ps=1.42   nf=1  $ minimum, a static select with a slow edge
+xkn_p1         kn1          margin_en   vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ minimum
+xkn_p2         kn1          sign_b      vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ minimum
+xkn_p3         kn1          pre_b       vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ minimum
+xkn_i1n        kn2          kn1         vss          vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ delay, so the plate falls after the precharge is off
+xkn_i1p        kn2          kn1         vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ delay, so the plate falls after the precharge is off
+xkn_i2n        plate_n      kn2         vss          vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nf=1  $ drives the plate rail to rail
+xkn_i2p        plate_n      kn2         vdd          vdd sky130_fd_pr__pfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1  $ holds the plate at vdd while the margin is off
+
+* Injection capacitors, MIM with the sense node on the top plate. Both sense
+* nodes carry one, so the pair stays balanced with the margin off.
+xinject_p      sense_p      plate_p     sky130_fd_pr__cap_mim_m3_1 w=1.8   l=1.8   $ 7.6 fF, 5.5% of the selected bitline and sense node
+xinject_n      sense_n      plate_n     sky130_fd_pr__cap_mim_m3_1 w=1.8   l=1.8   $ 7.6 fF, 5.5% of the selected bitline and sense node
 
 * ---------------------------------------------------------------------------
 * Output latch and write-through

@@ -2,7 +2,7 @@
 * slice.spice  16 x 16 slice of the Figtide macro, two data bits
 * ---------------------------------------------------------------------------
 
-.include $ROOT/circuit/bitcell_array.spice
+* The deck includes the array (circuit/bitcell_array.spice or its extraction).
 
 * supplies: vdd_array for cells and bitline precharge, vdd_decoder for the row
 * path, vdd_timing for the sense timing, vdd_column for mux, write and sense,
@@ -80,8 +80,8 @@ xmux a_reg0 a_reg1 a_reg2 pd_enable read write bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 b
 + vdd_column vss column_mux
 xwrite0 d_reg0 write_pulse bl_write0 blb_write0 vdd_column vss write_driver
 xwrite1 d_reg1 write_pulse bl_write1 blb_write1 vdd_column vss write_driver
-xsense0 sense_p0 sense_n0 sae margin_en margin_sign d_reg0 write_pulse q_int0 vdd_column vss sense_amp
-xsense1 sense_p1 sense_n1 sae margin_en margin_sign d_reg1 write_pulse q_int1 vdd_column vss sense_amp
+xsense0 sense_p0 sense_n0 sae margin_en margin_sign pre_b d_reg0 write_pulse q_int0 vdd_column vss sense_amp
+xsense1 sense_p1 sense_n1 sae margin_en margin_sign pre_b d_reg1 write_pulse q_int1 vdd_column vss sense_amp
 
 * output gates, RDY reuses the data gate with OEn held low
 xout0 q_int0 cen_host oen ready q0 vdd_io vss output_driver

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# crossings.py  short slice benches at the corner crossings
+# crossings.py  slice benches at the corner crossings
 # ---------------------------------------------------------------------------
-"""Run the slice's short benches through signoff at the crossings of the corners."""
+"""Run the whole slice and its short benches through signoff at the crossings of the corners."""
 
 import argparse
 import pathlib
@@ -20,7 +20,7 @@ CROSSINGS = [
 
 # The sense offset row has samples. Two are the fewest that signoff takes, and
 # they stand for the short run of that bench.
-BENCHES = ["write", "standby", "snm", "sense"]
+BENCHES = ["slice", "write", "standby", "snm", "sense"]
 SAMPLES = "2"
 
 

@@ -18,8 +18,11 @@ LIMITS = ROOT / "signoff" / "figtide.limits.toml"
 
 Corner = collections.namedtuple("Corner", "name process vdd temp res cap")
 
-# the slice includes the array itself, and every other block is included here
+# the decks include the slice and the array, and every other block is included here
 OWN_INCLUDES = ("slice.spice", "bitcell_array.spice")
+
+# the drawn array's capacitance-only extraction, written by make extract
+EXTRACTED_ARRAY = ROOT / "build" / "extracted" / "bitcell_array.spice"
 
 SPICEINIT = """set num_threads=1
 set ngbehavior=hsa
@@ -79,9 +82,13 @@ def model_header(corner, seed=None):
     return lines
 
 
-def standalone(deck, corner, seed=None):
-    """A generated deck made runnable outside signoff: models, blocks and the project's root."""
+def standalone(deck, corner, seed=None, array=None):
+    """A generated deck made runnable outside signoff: models, blocks, extracted array, the project's root."""
+    array = EXTRACTED_ARRAY if array is None else pathlib.Path(array)
+    if not array.is_file():
+        raise RunError(f"{array} is missing; run make extract")
     title, body = deck.split("\n", 1)
+    body = body.replace(".include $ROOT/circuit/bitcell_array.spice", f".include {array}")
     blocks = [f".include {path}" for path in sorted((ROOT / "circuit").glob("*.spice"))
               if path.name not in OWN_INCLUDES]
     head = "\n".join(model_header(corner, seed) + blocks)

@@ -39,14 +39,22 @@ def test_moved_corner_keeps_process_and_wires():
     assert (corner.process, corner.res, corner.vdd, corner.temp) == ("ss", "high", 1.98, 85.0)
 
 
-def test_standalone_deck_keeps_its_title_first_and_includes_every_block():
-    text = slice_runs.standalone(bench.read_deck(2), slice_runs.corners()["tt"])
+def test_standalone_deck_keeps_its_title_first_and_includes_every_block(tmp_path):
+    array = tmp_path / "bitcell_array.spice"
+    array.write_text("* extracted array\n")
+    text = slice_runs.standalone(bench.read_deck(2), slice_runs.corners()["tt"], array=array)
     lines = text.splitlines()
     assert lines[0] == "Figtide slice: words 1023 and 1015 read at trim code 2"
     assert "$ROOT" not in text
     assert any(line.endswith("/circuit/sense_amp.spice") for line in lines)
-    assert not any(line.endswith("/circuit/bitcell_array.spice") for line in lines[:60])
+    assert f".include {array}" in lines
+    assert not any(line.endswith("/circuit/bitcell_array.spice") for line in lines)
     assert f".include {slice_runs.ROOT}/circuit/slice.spice" in lines
+
+
+def test_standalone_deck_without_the_extracted_array_fails(tmp_path):
+    with pytest.raises(slice_runs.RunError, match="make extract"):
+        slice_runs.standalone(bench.read_deck(2), slice_runs.corners()["tt"], array=tmp_path / "none.spice")
 
 
 def test_corner_without_a_supply_fails(tmp_path):
