@@ -51,8 +51,8 @@ run that covers it. Where the covering part is not built yet, the pending row of
      - serious
      - The replica path starts at wl_enable ahead of the wordline wire, with a light replica
        wordline and its cells near the driver. Local SAE drivers.
-     - Trim sweep at tt, recorded in the trim sweep note. Code 0 still gives more than 90 mV at
-       tt. The sweep at the other corners is pending (``trim_sweep_corners``).
+     - Trim sweep at all five corners, recorded in the trim sweep note. Code 0 gives under
+       90 mV at every corner since the trim stage was redesigned (L4).
    * - R5
      - The supply budget did not close at realistic sizes (0.85 mA against 0.6 mA).
      - serious
@@ -68,13 +68,14 @@ run that covers it. Where the covering part is not built yet, the pending row of
        calibration data.
      - The slice, write and standby benches print ``midrail_nodes``, the storage nodes between
        20% and 80% of VDD at the start and end of the window, held to zero by the project's own
-       rows. The sense and SNM benches do not check yet (pending ``sense_storage`` and
-       ``snm_storage``).
+       rows, and the sense bench by the own row ``sense_storage``. The SNM bench does not
+       check yet (pending ``snm_storage``).
    * - R7
      - The slow read-current floor was taken cold, where NMOS is faster than hot.
      - moderate
      - The floor is taken at sf, 85 C, and only NMOS-driven edges are starved.
-     - Pending with the corners (``trim_sweep_corners``, ``crossings``).
+     - The trim sweep at all five corners (fs is slow NMOS at 85 C) and the slice at the
+       crossings ss 1.62 V 85 C and ff 1.62 V 85 C (``make crossings``, README).
    * - R8
      - The 50-cycle slice fitted 12 minutes only with lumped loads.
      - moderate
@@ -84,7 +85,7 @@ run that covers it. Where the covering part is not built yet, the pending row of
      - The slow access column assumed 2.0 times typical where the kit's tables give up to 2.8.
      - moderate
      - The slow column is 2.4 times typical, and 1.5 ns at typical is a hard budget.
-     - Access rows at ss and sf, pending with the corners.
+     - Access rows at every corner, at most 2.79 ns (ss) against 4.0 ns.
    * - S1
      - Two macros share A, D and WEn. After eight writes to macro B, macro A saw CEn high and
        WEn low at eight edges, took a reset request, and lost the host's next accesses while
@@ -109,10 +110,9 @@ run that covers it. Where the covering part is not built yet, the pending row of
        range may read with less than the required split, since no bench reads at a condition
        other than the one it calibrated at.
      - serious
-     - Not built yet. At each process corner the slice must calibrate at one supply and
-       temperature extreme and read at the other, both ways, held to the split and access
-       limits.
-     - Pending (``calibrate_then_move``).
+     - At each process corner the slice calibrates at one supply and temperature extreme and
+       reads at the other, both ways, held to the split and access limits.
+     - ``make calibrate-then-move``: all ten cases met (README).
    * - S4
      - After calibration the host raises CEn and OEn. The pin table of the request asks for
        RDY low while CEn is high, but RDY stayed high.
@@ -122,3 +122,107 @@ run that covers it. Where the covering part is not built yet, the pending row of
      - The slice bench times RDY with CEn held low after the release, and the project's row
        ``rdy_deselected`` holds RDY low in the deselected cycle after the pattern. The
        controller testbench checks the flag.
+
+2. Findings on the first landing
+================================
+
+The first whole slice was read as a designer reads it, from its netlists and one tt run with the
+timing nodes saved. The table below keeps each finding with its failing case, the fix and the row
+or run that covers it. Figures without a named run come from the sign-off run of the README
+results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - L1
+     - The registered WEn settled after the clock-derived enables. In every read after a write,
+       write_pulse peaked at 1.03 V and q_int dipped to 1.45 V through the write-through path,
+       and SAE fired inside the first write after a read.
+     - serious
+     - WEn is latched in the clock gate beside CEn, so write and read are settled before
+       clk_gated rises. The WEn flop is gone. The write decoding is described in the write
+       enable race note.
+     - Own rows ``write_pulse_read`` and ``sae_write`` (at most 10% of VDD), and access and
+       split taken separately over reads after reads and after writes, at every corner.
+   * - L2
+     - The read wordline fell 0.98 ns after SAE at the far end, so every bitline swung 1.25 to
+       1.35 V in a read. The write wordline outlasted the write pulse and half-selected lines
+       fell to 0.9 V.
+     - serious
+     - wl_enable_b rises from the trim stage ahead of the SAE tree through one local
+       inverter, a 4 um row gate PMOS and a 16 um driver NMOS. The write wordline ends on a
+       timer discharged through a copy of the cell's stack (read wordline tail and write
+       wordline width notes).
+     - Own rows ``bitline_swing`` (at most 400 mV) and ``half_selected`` (at least 1.2 V, met
+       at every corner). The swing row is missed at tt, ss, ff and sf, mostly by the two reads
+       that save words 1023 and 1015 at code 7 at the start of calibration; host reads swing
+       at most 383 mV except at ff, where they reach 400.8 mV at code 5 (calibration read
+       swing note). Pending with its figures.
+   * - L3
+     - The supply was 0.885 mA at tt against 0.6 mA.
+     - serious
+     - Read wordline off at sense_fire, minimum precharge devices without equalisers, read
+       select only in reads, write select gated by the write, lighter write gates and select
+       drivers, replica wordline off at its detector. The charge of each line is kept in the
+       supply budget note.
+     - Supply row at tt; missed after three recorded attempts (supply note), pending with its
+       figure.
+   * - L4
+     - The trim path held three bypass multiplexers and the SAE tree beside 196 ps of cell
+       tracking. Code 0 gave 112 mV and steps 88 to 128 mV, so the search ended at code 0.
+     - serious
+     - One starved stage with no multiplexer in the path, its node discharged through two
+       copies of the cell stack and loaded by switched units of 1, 2 and 4 (trim step and
+       trim unit switch notes).
+     - The trim sweep at all five corners (trim sweep note) and the own row ``trim_code``
+       (at least 2) at every corner.
+   * - L5
+     - The margin was the pair current times a switched source resistance, 118 mV with the
+       inputs at VDD and 40 to 72 mV with them 0.3 V lower.
+     - serious
+     - The margin is a charge of VDD times 7.6 fF taken from the sense node that should stay
+       high once the precharge is off, 5.5% of the selected bitline and sense node. A margin
+       pair with a reference, tried first, failed in the slice (margin pair note).
+     - Own rows ``margin_pos`` and ``margin_neg`` (75 to 105 mV, both signs, every corner),
+       and the order of the probe results over the codes in the margin pair note.
+   * - L6
+     - The SAE line carried two of its eight amplifiers and an ideal 30 fF. write_pulse lacked
+       the other drivers' loads. Wire estimates were ideal R and C.
+     - moderate
+     - The other amplifiers, drivers and write-through inputs hang on the lines as kit
+       devices. Wire resistance is the kit's res_generic_m1 and _m2 with each wire's width and
+       length. Wire capacitance estimates follow cvpp_cor and are labelled as estimates. The
+       array is drawn and extracted, and column_load and wordline_load take their lengths
+       from the drawn pitch.
+     - The slice at ss and ff, which carry the res and cap corners, and the array
+       configuration.
+   * - L7
+     - The last read of the slice was sampled after CEn had risen, and words 1015 and 1023
+       were never read after calibration restored them.
+     - moderate
+     - Every check samples Q inside its enabled cycle, and words 1023 and 1015 are read back
+       after RDY, expecting the background they held before calibration.
+     - The ``pattern`` and ``function_tt`` rows, from ``scripts/slice_checks.py``, whose
+       tests hold a planned step captured as another kind to a failure.
+   * - L8
+     - The slice took 1038 s of analysis at tt and about 1500 s at fs.
+     - moderate
+     - The deck keeps ngspice's trtol of 7, which the XSPICE bridges had lowered to 1, prints
+       its figures through a post script, and saves only the measured nodes. The initial
+       operating point still takes about 130 s by gmin stepping, and the extracted array adds
+       its capacitors.
+     - CPU time of each phase, printed by the slice bench and recorded in the README. Under
+       20 minutes at every corner, over the 12 minutes at tt (864 s); pending with its figure
+       (slice CPU time note).
+   * - L9
+     - The kit's corner files put the NMOS letter second, so slow NMOS hot was never run, and
+       the sense offset row held only one tail.
+     - moderate
+     - fs runs at 1.62 V and 85 C. The offset row holds both tails of its 30 samples.
+     - Every locked row at fs, and ``sense_offset`` at both tails.

@@ -29,20 +29,28 @@ schematic slice bench at tt.
    * - 2
      - Write wordline pulse shortened by two long-channel stages, row precharge devices on
        pd_enable halved
-     - see the README results table
+     - 0.885
+     - sign-off run of the first landing
+   * - 3
+     - Read wordline ended from the trim stage ahead of the SAE tree, bitline precharge
+       devices at 0.42 um without equalisers, read select only in reads, write select gated
+       by the write, lighter write gates and select drivers, replica wordline off at its
+       detector
+     - 0.677 (array 0.072, decoder 0.206, timing 0.254, column 0.096, io 0.043, controller
+       buffers 0.006), extracted array
      - the sign-off run of the README results table
 
 3. Cause
 ========
 
-The timing group draws the most. It drives pd_enable, pre_b and the sense-enable line across
-the full macro width on every access, each with a line of several hundred femtofarads swung rail
-to rail, and its large drivers see slow input edges. The array group is dominated by the
-half-selected bitlines that fall while the write wordline is on.
+The charge of each line is measured in the supply budget note. The lines that cross the full
+macro width carry about 3.1 pC of the 6.8 pC a cycle: the wordline drivers 0.91, pre_b 0.68,
+pd_enable 0.39, wl_enable_b 0.38, write_pulse 0.28, and the selects 0.42. Each is swung rail to
+rail on every access, with a wire of several hundred femtofarads and the gates of the other
+columns or rows.
 
 4. Fix
 ======
 
-Not found yet. The next attempt is to split the energy of the timing group by node, to take the
-precharge line to a reduced swing or to a per-group local driver, and to shorten the read
-wordline further. The row stays pending with its best figure.
+Not found after three attempts. The next candidates are a reduced swing on pre_b and
+wl_enable_b, and pd_enable split into local drivers. The row stays pending with its figure.

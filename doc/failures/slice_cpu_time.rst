@@ -1,0 +1,58 @@
+=========================================
+Slice run over its CPU budget at typical
+=========================================
+
+1. Failure
+==========
+
+The slice bench must finish within 12 minutes of CPU at tt and 20 minutes at every corner. The
+first landing took 1038 s of analysis at tt and about 1500 s at fs.
+
+2. Attempts
+===========
+
+The table below records each attempt with the run that measured it. The slice prints the CPU
+time of its three phases (reset request, calibration up to RDY, pattern).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt (s)
+     - Run
+   * - 1
+     - First landing, schematic array, ngspice lowering trtol to 1 for the XSPICE bridges
+     - 1038
+     - sign-off run of the first landing
+   * - 2
+     - ``set xtrtol=7`` in the deck, so the bridges keep ngspice's default trtol, figures taken
+       by a post script, only measured nodes saved
+     - 621 (request 168, calibration 122, pattern 331), schematic array
+     - ``signoff sim signoff/figtide.toml slice --corner tt`` before the array was drawn
+   * - 3
+     - The operating point tried with more Newton iterations (itl1 = 1000), with source
+       stepping alone, with a 1e12 and a 1e10 ohm shunt on every node, and with the clock
+       starting low; none shortened it
+     - 890 (request 215, calibration 160, pattern 515), extracted array
+     - ``signoff sim signoff/figtide.toml slice --corner tt`` with the extracted array
+
+3. Cause
+========
+
+The extracted array adds about 5,000 capacitors, and the initial operating point takes about
+130 s of the request phase. It is found by gmin stepping, because the initial conditions on
+the 512 storage nodes of the array hold Newton's first iterations away from a solution. Without
+them the operating point of the read deck takes 2 s, and with them given as node sets 39 s
+instead of 80 s.
+
+4. Fix
+======
+
+Not found yet. In the sign-off run of the README results table, made while the runs outside CI
+shared the machine (up to ten ngspice runs on eight cores), the slice took 864 s at tt (request
+215, calibration 187, pattern 463) and 710 to 901 s at the other corners. It stays over its 12
+minutes at tt and under its 20 minutes at every corner, and the item stays pending with its
+figure. The CPU time of a run grows by up to a fifth when more runs share the machine. Node
+sets in place of the initial conditions are the next attempt, once every storage node is shown
+to settle where it was set.

@@ -1,17 +1,17 @@
 # Figtide
 
 Figtide is a 1024 x 32 synchronous single-port SRAM macro for SKY130 at 1.8 V, made for the
-instruction and data memory of a small RISC-V processor. Its read access from CLK to Q is 2.5 ns
-at typical. The macro times its own sense-enable. A replica bitline, started by the wordline
-enable, fires the sense amplifiers through an NMOS-starved delay with 3 trim bits. After a reset
-request a calibration controller searches for the shortest trim code at which every sense
-amplifier reads correctly while a signed margin unbalances it by 90 mV against the expected bit,
-adds one code of guard, and only then raises RDY. A passing code therefore proves a real bitline
-split on the macro's own worst cells.
+instruction and data memory of a small RISC-V processor. The specification asks for a read access
+from CLK to Q of 2.5 ns at typical; the slice measures 1.75 ns (section 3). The macro times its
+own sense-enable. A replica bitline, started by the wordline enable, fires the sense amplifiers
+through an NMOS-starved delay with 3 trim bits. After a reset request a calibration controller
+searches for the shortest trim code at which every sense amplifier reads correctly while a
+signed margin takes at least 90 mV off the split against the expected bit, adds one code of
+guard, and only then raises RDY. A passing code therefore proves a real bitline split.
 
-One slice of 16 rows by 16 columns, carrying data bits 0 and 1, is built on transistors. Every
-line that crosses the full macro carries its full-macro load in the slice, so the slice is the
-macro's worst path.
+One slice of 16 rows by 16 columns, carrying data bits 0 and 1, is built on transistors, with
+the 16 x 16 array drawn in Magic and simulated as its extraction. Every line that crosses the
+full macro carries its full-macro load in the slice, so the slice is the macro's worst path.
 
 ## 1. Block diagram
 
@@ -19,90 +19,147 @@ macro's worst path.
  CLK CEn WEn A D ─┬──────────────────────────────────────────────┐
                   │                                              │
            ┌──────▼──────┐  A D WEn CEn   ┌────────────────┐      │
-           │ calib_ctrl  ├───────────────►│ input_register ├─ clk_gated, a_reg, d_reg, write
-           │ (falling    │ trim margin    └───────┬────────┘
-           │  edge)      ├──────────┐             │
-           └──────▲──────┘          │     ┌───────▼────────┐ pd_enable  ┌─────────────┐
-                  │ q_int           │     │ timing_control ├───────────►│ row_decoder ├─ wl[15:0]
-                  │                 │     └─┬──────┬───────┘ wl_enable  └──────┬──────┘
-                  │                 │       │      │ replica_start             │ wordline_load
-                  │                 │       │ ┌────▼────┐  ┌────────────┐ ┌────▼──────────┐
-                  │                 └───────┼►│ replica ├─►│ trim_delay │ │ bitcell_array │
-                  │                         │ └─────────┘  └─────┬──────┘ └────┬──────────┘
-                  │                 pre_b,  │               sae  │             │ column_load
-                  │                 write_  │ ┌──────────────────▼─┐   ┌───────▼───────┐
-                  └─────────────────pulse───┴►│ sense_amp (margin) │◄──┤ column_mux,   │
-                                              └─────────┬──────────┘   │ precharge,    │
-                                               q_int    │              │ write_driver  │
-                                              ┌─────────▼──────────┐   └───────────────┘
-                                  CEn OEn ───►│ output_driver      ├─► Q[1:0], RDY
-                                              └────────────────────┘
+           │ calib_ctrl  ├───────────────►│ input_register ├─ clk_gated, a_reg, d_reg, write, read
+           │ (falling    │                └───────┬────────┘
+           │  edge)      ├─ trim[2:0] ──┐         │
+           └──────▲──────┘              │ ┌───────▼────────┐ pd_enable  ┌─────────────┐
+                  │ q_int   margin_en,  │ │ timing_control ├───────────►│ row_decoder ├─ wl[15:0]
+                  │         margin_sign │ └─┬──────┬───────┘ wl_enable_b└──────┬──────┘
+                  │              │      │   │      │ wl_enable_b               │ wordline_load
+                  │              │      │   │ ┌────▼────┐  ┌──▼─────────┐ ┌────▼──────────┐
+                  │              │      │   │ │ replica ├─►│ trim_delay │ │ bitcell_array │
+                  │              │      │   │ └─────────┘  └─────┬──────┘ └────┬──────────┘
+                  │              │      │   │ pre_b,    sae      │             │ column_load
+                  │              │      │   │ write_pulse        │             │
+                  │              │   ┌──▼───▼────────────────────▼─┐   ┌───────▼───────┐
+                  └──────────────┴──►│ sense_amp (charge margin)   │◄──┤ column_mux,   │
+                                     └─────────┬───────────────────┘   │ precharge,    │
+                                      q_int    │                       │ write_driver  │
+                                     ┌─────────▼──────────┐            └───────────────┘
+                         CEn OEn ───►│ output_driver      ├─► Q[1:0], RDY
+                                     └────────────────────┘
 ```
 
-## 2. Results
+The trim bits go to the starved stage of `trim_delay`, and the margin controls to the sense
+amplifiers, whose injection capacitors lower the sense node that should stay high.
 
-Every figure below is from the schematic slice (no part is drawn or extracted yet), simulated
-in ngspice with the SKY130A device models, by `make check` (the whole `signoff run` of
-`signoff/figtide.toml`) on a fresh clone with an empty HOME, at the commit that recorded these
-results, which ended SIGNOFF OPEN with every failing item in `signoff/pending`. The fs slice run
-there took 1508 s of analysis, close to its 30 minute time-out. The trim sweep is
-`make trim-sweep CORNER=tt`. Limits are the specification's.
+## 2. Operation
 
-| Figure | tt | ss | ff | sf | fs | Limit | Source |
-|---|---|---|---|---|---|---|---|
-| Read access CLK to Q (ns) | 1.70 | 2.53 | 1.38 | 2.05 | 2.07 | 2.5 at tt (stretch 2.0), 4.0 | schematic |
-| Bitline split at SAE, worst column (mV) | 133 | 156 | 193 | 134 | 125 | at least 120 | schematic |
-| Read errors, checkerboard and inverse (bits) | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| RDY after reset release (cycles) | 15 | 15 | 15 | 15 | 15 | at most 24 | schematic with the controller in Icarus |
-| Calibrated trim code | 1 | 1 | 2 | 1 | 1 | | schematic with the controller in Icarus |
-| Supply current over the pattern (mA) | 0.885 | | | | | at most 0.6 at tt, **not met** | schematic |
-| Write flip after wordline rise (ns) | 0.25 | 0.35 | 0.19 | 0.26 | 0.32 | at most 1.0 | schematic |
-| Read static noise margin (mV) | 416.5 | 418.8 | 384.7 | 310.9 | 448.9 | at least 120 | schematic array, not extracted |
-| Sense offset, mean plus 3 sigma of 30 seeded samples (mV) | 42.1 | | | | | at most 60 | schematic |
-| Standby, CEn high, clock running (uA) | | | 40.6 | | | stretch 5 at ff, **not met** | schematic |
-| Trim sweep, split at codes 0 / 1 / 6 (mV) | 112 / 182 / 656 | | | | | code 0 under 90, code 6 over 250 | schematic |
+### 2.1 Reset request and calibration
 
-The supply current splits by block group at tt as array 0.23, decoder 0.18, timing 0.32, mux,
-write and sense 0.09, registers and pins 0.04 and controller output buffers 0.005 mA, in the
-first whole-slice run. The controller's own logic runs in Icarus and draws nothing in the figure.
-One slice run takes about 17 minutes of CPU at tt (1038 s of analysis in the first run above),
-against a budget of 12 minutes. The whole sign-off took 21 to 27 minutes on 8 cores with six runs at
-once; each transistor bench holds about 2.5 GB in ngspice, which sets that limit.
+RDY and the trim code are undefined after power-up, so the host gives one reset request:
 
-### 2.1 Not met or not built
+| Step | Pins | Cycles |
+|---|---|---|
+| request | CEn high, WEn low, A alternating 2AA and 155 (hex) at each rising CLK edge | 32 consecutive edges |
+| release | CEn low at a rising edge | 1 |
+| calibration | host pins ignored; words 1023 and 1015 saved, probed and restored | RDY within 24 cycles of the release (15 measured) |
+
+Ordinary bus traffic does not produce the request, and WEn low alone is ignored while CEn is
+high. During calibration Q is held at zero. Words 1023 (row 127, position 7) and 1015 (row 126,
+position 7) hold their data again when RDY rises.
+
+### 2.2 RDY and Q
+
+The calibration-done flag is internal. The RDY pin shows it only while CEn is low, and is low
+in every deselected cycle. Q is zero while CEn or OEn is high or the flag is low. A deselected
+cycle keeps the trim code and the flag.
+
+## 3. Results
+
+Every figure below is from the slice on transistors: the schematic blocks with the drawn array's
+capacitance-only extraction, simulated in ngspice with the SKY130A device models, by `make check`
+(the whole `signoff run` of `signoff/figtide.toml` and `signoff/array.toml`) at the commit that
+recorded these results. Limits are the specification's, and the project's own rows are marked.
+
+| Figure | tt | ss | ff | sf | fs | Limit |
+|---|---|---|---|---|---|---|
+| Read access CLK to Q (ns) | 1.749 | 2.792 | 1.338 | 2.204 | 2.236 | 2.5 at tt (stretch 2.0), 4.0 |
+| Bitline split at SAE, worst column (mV) | 165.6 | 238.9 | 184.2 | 204.4 | 149.1 | at least 120 |
+| Read errors, checkerboard and inverse (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
+| RDY after reset release (cycles) | 15 | 15 | 15 | 15 | 15 | at most 24 |
+| Supply current over the pattern (mA) | 0.677 | | | | | at most 0.6 at tt, **not met** |
+| Write flip after wordline rise (ns) | 0.271 | 0.376 | 0.201 | 0.271 | 0.429 | at most 1.0 |
+| Read static noise margin, extracted array (mV) | 416.5 | 418.8 | 384.7 | 310.9 | 426.0 | at least 120 |
+| Sense offset, 3 sigma of 30 seeded samples (mV) | -34.3 / +33.1 | | | | | -60 to 60 |
+| Standby, CEn high, clock running (uA) | | | 45.3 | | | stretch 5 at ff, **not met** |
+| Calibrated trim code (own row) | 4 | 5 | 5 | 6 | 4 | at least 2 |
+| Margin expecting 1 / 0, sense bench (mV, own rows) | 99.2 / -99.2 | 97.9 / -97.9 | 100.7 / -96.1 | 91.8 / -90.2 | 93.3 / -91.7 | 75 to 105 |
+| Largest bitline swing in a read (mV, own row) | 470.7 | 486.6 | 519.4 | 422.8 | 374.2 | at most 400, **not met** |
+| Lowest half-selected bitline in a write (V, own row) | 1.500 | 1.361 | 1.599 | 1.316 | 1.404 | at least 1.2 |
+| write_pulse in reads / SAE in writes (% of VDD, own rows) | 0.1 / 0.0 | 0.1 / 0.0 | 0.1 / 0.0 | 0.1 / 0.0 | 0.1 / 0.0 | at most 10 |
+| Slice CPU time (s) | 864 | 901 | 833 | 842 | 710 | 720 at tt, 1200, **not met at tt** |
+
+Access and split are also held separately over reads after reads and after writes (own rows,
+all met; the largest access is after a write at every corner, by at most 17 ps). Every storage
+node of the slice, write, standby and sense benches starts and ends outside 20% to 80% of VDD.
+The array configuration (`signoff/array.toml`) signs off with SIGNOFF PASS: zero DRC errors in
+KLayout and Magic, LVS match, capacitance-only extraction, read SNM as above, and its planted
+layout fault caught by LVS. The planted sense input width fault is caught by the offset row.
+
+The supply current splits by block group at tt as array 0.072, decoder 0.206, timing 0.254,
+mux, write and sense 0.096, registers and pins 0.043 and controller output buffers 0.006 mA,
+and by line as in the supply budget note. The slice's CPU time is the sum of its three phases
+(reset request, calibration up to RDY, pattern); at tt they took 215, 187 and 463 s, while the
+runs outside CI shared the eight cores.
+
+### 3.1 Runs outside CI
+
+The runs below were made outside CI on the same circuit, each on the slice with the extracted
+array, and are kept in `doc/` where they have a note of their own.
+
+| Run | Result |
+|---|---|
+| `make trim-sweep-all` | code 0 under 90 mV at every corner, code 6 over 250 mV at tt and ss only, steps 27 to 58 mV from code 1 upward; table in the trim sweep note |
+| `make calibrate-then-move` | calibration at 1.62 V -40 C and reads at 1.98 V -40 C, and the other way, at each process corner: split 158.7 to 316.8 mV, access at most 2.70 ns, no error, all ten met |
+| `make slice-mismatch` | the slice at tt with mismatch seeds 1 to 5: codes 5, 5, 4, 5, 5, splits 176.3, 203.1, 148.4, 174.7, 153.2 mV, no error, access at most 1.80 ns |
+| `make crossings` | the slice and the short benches at ss 1.62 V 85 C and ff 1.62 V 85 C: access 2.708 and 1.785 ns, split 162.2 and 146.3 mV, no error, codes 4 and 5, read SNM 403.7 and 348.5 mV, margins 103.8 / -102.3 and 82.7 / -81.2 mV; every row that holds at every corner is met at both, except the bitline swing at ff 1.62 V (403.2 mV) |
+
+### 3.2 Not met or not built
 
 Every item that is not met or not built stands in `signoff/pending`, which `make check` prints at
-its end. Among them are the supply row, the model, the logic bench and reset test of the sign-off,
-the controller through the stock flow, the drawn and extracted array, the calibration at one
-condition with reads at another, and the range of the trim code.
+its end. Among them are the supply row, the largest bitline swing (mostly in the two calibration
+reads at code 7), the slice's CPU time at tt, the trim range, the model, the logic bench and
+reset test of the sign-off, and the controller through the stock flow.
 
-## 3. Use
+## 4. Use
 
 The project needs the sign-off command `signoff` (it is installed on the machine image, read
-`signoff help`), ngspice 45 with XSPICE d_cosim and Icarus Verilog 13, the SKY130A PDK under
-`$PDK_ROOT`, and Python 3 with pytest. Only a last line of `SIGNOFF PASS` from `signoff run` is a
-sign-off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+`signoff help`), ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Magic, the SKY130A PDK under
+`$PDK_ROOT`, and Debian's Python 3 with pytest from apt (`python3-pytest`). Only a last line of
+`SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failing item is
+listed in `signoff/pending`.
 
 Run the whole slice at typical (the main job):
 
     make slice
 
-Run the tests, then the whole sign-off, and print what is still pending (the command that CI
-runs through `.ci/run`):
+Run the tests, then the whole sign-off of both configurations, and print what is still pending
+(the command that CI runs through `.ci/run`):
 
     make check
 
-`make trim-sweep CORNER=tt` sweeps the trim code outside CI.
+Runs outside CI, each writing its results under `build/`:
 
-## 4. Layout of the repository
+| Target | Run |
+|---|---|
+| `make layout` | draw the array in Magic (`build/layout/bitcell_array.gds`) |
+| `make extract` | extract the drawn array for the runs below (`build/extracted/`) |
+| `make trim-sweep CORNER=tt` | split and access at each trim code, one corner or `trim-sweep-all` |
+| `make crossings` | the slice and short benches at ss 1.62 V 85 C and ff 1.62 V 85 C |
+| `make calibrate-then-move` | calibration at one supply and temperature extreme, reads at the other |
+| `make slice-mismatch` | the slice at tt over five seeded mismatch samples |
+
+## 5. Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuit/ | one hand-written SPICE subcircuit a block, `slice.spice` at the top |
+| circuit/ | one hand-written SPICE subcircuit a block, `slice.spice` at the top, the generated array |
 | bench/ | ngspice decks of the benches and the controller's cosimulation wrapper |
 | rtl/ | `calib_ctrl.sv`, the only logic |
 | tb/ | the controller's self-checking Icarus testbench |
-| signoff/ | the configuration, the locked limits and `pending` |
-| scripts/ | generators of regular netlists and decks, and measurement scripts |
-| tests/ | unit tests of the scripts, planted faults |
-| doc/ | design review table, design failure notes |
+| layout/ | the Magic script that draws the array, its make fragment and picture script |
+| signoff/ | the configurations, the locked limits and `pending` |
+| scripts/ | generators of regular netlists and decks, measurement scripts and runs outside CI |
+| tests/ | unit tests of the scripts, own test inputs, planted faults |
+| doc/ | design review table, supply budget, trim sweep, design failure notes, array picture |
