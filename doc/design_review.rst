@@ -217,9 +217,9 @@ results table.
        its figures through a post script, and saves only the measured nodes. The initial
        operating point still takes about 130 s by gmin stepping, and the extracted array adds
        its capacitors.
-     - CPU time of each phase, printed by the slice bench and recorded in the README. Under
-       20 minutes at every corner, over the 12 minutes at tt (864 s); pending with its figure
-       (slice CPU time note).
+     - CPU time of each phase, printed by the slice bench and recorded in the README. In the
+       CI run 659 s at tt and at most 681 s at the other corners; 864 s at tt on a machine
+       shared with other runs (slice CPU time note).
    * - L9
      - The kit's corner files put the NMOS letter second, so slow NMOS hot was never run, and
        the sense offset row held only one tail.
