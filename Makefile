@@ -94,7 +94,7 @@ trim-sweep-all: all extract
 	$(PYTHON) scripts/trim_sweep.py --corner all
 
 # the slice and the short benches at the crossings ss 1.62 V 85 C and ff 1.62 V 85 C, failing on a missed row
-crossings: all extract
+crossings: all
 	$(PYTHON) scripts/crossings.py
 
 # calibration at one supply and temperature extreme, reads at the other

@@ -15,6 +15,7 @@ HOLD_NS         = 2.0     # run on after RDY in the calibration deck, so the tri
 ROWS            = 16
 COLUMNS         = 16
 KEY_WORDS       = (0x2AA, 0x155)
+ARRAY_INCLUDE   = ".include $ROOT/circuit/bitcell_array.spice"
 REQUEST_EDGES   = 32
 WAIT_CYCLES     = 17
 
@@ -247,7 +248,7 @@ def common_head(title, lines):
     add("")
     add(".include $ROOT/circuit/slice.spice")
     add("* the array apart, so that its extraction can take its place")
-    add(".include $ROOT/circuit/bitcell_array.spice")
+    add(ARRAY_INCLUDE)
     add("")
     add("* supplies, one source for each block group")
     for group in GROUPS:

@@ -11,6 +11,7 @@ import sys
 import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import gen_slice_bench as bench  # noqa: E402
 import slice_checks  # noqa: E402
 
 ROOT   = pathlib.Path(__file__).resolve().parent.parent
@@ -88,7 +89,9 @@ def standalone(deck, corner, seed=None, array=None):
     if not array.is_file():
         raise RunError(f"{array} is missing; run make extract")
     title, body = deck.split("\n", 1)
-    body = body.replace(".include $ROOT/circuit/bitcell_array.spice", f".include {array}")
+    if bench.ARRAY_INCLUDE not in body:
+        raise RunError("the deck does not include the array, so the extraction cannot take its place")
+    body = body.replace(bench.ARRAY_INCLUDE, f".include {array}")
     blocks = [f".include {path}" for path in sorted((ROOT / "circuit").glob("*.spice"))
               if path.name not in OWN_INCLUDES]
     head = "\n".join(model_header(corner, seed) + blocks)

@@ -57,6 +57,14 @@ def test_standalone_deck_without_the_extracted_array_fails(tmp_path):
         slice_runs.standalone(bench.read_deck(2), slice_runs.corners()["tt"], array=tmp_path / "none.spice")
 
 
+def test_standalone_deck_without_its_array_include_fails(tmp_path):
+    array = tmp_path / "bitcell_array.spice"
+    array.write_text("* extracted array\n")
+    deck = bench.read_deck(2).replace(bench.ARRAY_INCLUDE, "* no array")
+    with pytest.raises(slice_runs.RunError, match="does not include the array"):
+        slice_runs.standalone(deck, slice_runs.corners()["tt"], array=array)
+
+
 def test_corner_without_a_supply_fails(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 27\n')
