@@ -45,10 +45,13 @@ capacitances, with the same kick and lag. With 5.8 fF, the slice at tt (schemati
 both probes at code 1, passed the probe expecting 1 alone at code 2, and passed both at codes 3
 and 4, so the results now keep their order.
 
-The capacitor was then sized on the slice with the extracted array, where the margin's charge
-lowers the high bitline by 86 mV at tt, 76 mV at fs and 87 mV at ff with 6.5 fF, so that the
-margin is at least 90 mV at every corner, as the plan asks. The sense bench's bitline (98 fF)
-was fitted to the drop at tt. With 7.6 fF, the sense bench (nominal devices) measures 99.2 and
--99.2 mV at tt, 97.9 and -97.9 mV at ss, 100.7 and -96.1 mV at ff, 91.8 and -90.2 mV at sf, and
-93.3 and -91.7 mV at fs. The margin follows vdd, so it is about 10% smaller at 1.62 V than at
-1.80 V.
+With 5.8 fF and then 6.5 fF, the whole slice with the extracted array (the slice deck run at
+each corner through scripts/slice_runs.py) calibrated to code 3 at fs and read a split of 113.6
+and 113.4 mV there, under the 120 mV row. The margin's charge lowered the high bitline by only
+76 mV at fs (86 mV at tt and 87 mV at ff with 6.5 fF), and one guard step adds about 30 mV at
+fs. The capacitor was then sized so that the margin is at least 90 mV at every corner, as the
+plan asks, and fs calibrates to code 4 with a split of 149.1 mV in the sign-off run of the
+README results table. The sense bench's bitline (98 fF) was fitted to the drop at tt. With
+7.6 fF, the sense bench (nominal devices) measures 99.2 and -99.2 mV at tt, 97.9 and -97.9 mV
+at ss, 100.7 and -96.1 mV at ff, 91.8 and -90.2 mV at sf, and 93.3 and -91.7 mV at fs. The
+margin follows vdd, so it is about 10% smaller at 1.62 V than at 1.80 V.
