@@ -24,15 +24,17 @@ xwp2  rwl_1 write         rwl_2 vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=0.5
 xwp3  rwl_2 replica_fired vdd   vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=0.58  as=1.16  pd=4.29 ps=8.58
 crwl  rwl   vss {10f*cvpp_cor}
 
-* k replica cells, k sets the trip at the array's split
+* k = 6 replica cells set the trip at the array's split; six start the trim
+* stage early enough that code 7 leaves the bitline under 400 mV at ff
 xk1   rbl rwl vdd vss replica_cell
 xk2   rbl rwl vdd vss replica_cell
 xk3   rbl rwl vdd vss replica_cell
 xk4   rbl rwl vdd vss replica_cell
 xk5   rbl rwl vdd vss replica_cell
+xk6   rbl rwl vdd vss replica_cell
 
 * the rest of the replica column, off cells and wire
-xoff  rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=123 ad=0.061 as=0.122 pd=0.71 ps=1.42  $ 123 off access devices
+xoff  rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=122 ad=0.061 as=0.122 pd=0.71 ps=1.42  $ 122 off access devices
 crbl  rbl vss {97f*cvpp_cor}
 
 * replica bitline precharge

@@ -48,12 +48,12 @@ xs2   s1   pb        s2   vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.218 as=
 xs3   s2   pa        vss  vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.218 as=0.435 pd=1.79 ps=3.58
 xin   dyn_b dyn      vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xip   dyn_b dyn      vdd  vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ skewed for the rising select
-xen1  wl_b dyn_b     en1  vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.435 pd=6.58 ps=3.29
-xen2  en1  wl_enable vss  vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.435 as=0.87  pd=3.29 ps=6.58  $ stack of two into the driver gates
+xen1  wl_b dyn_b     en1  vss sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 ad=1.02  as=0.508 pd=7.58 ps=3.79
+xen2  en1  wl_enable vss  vss sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 ad=0.508 as=1.02  pd=3.79 ps=7.58  $ stack of two into 54 um of driver gates, rise not slowed by the 24 um pull-down
 xep1  wl_b dyn_b     vdd  vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-xep2  wl_b wl_enable vdd  vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ ends the read wordline soon after sae
+xep2  wl_b wl_enable vdd  vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6  $ ends the read wordline soon after sae; 16 of them load wle_local every cycle
 xdp   wl   wl_b      vdd  vdd sky130_fd_pr__pfet_01v8 w=30.0 l=0.15 ad=8.7   as=8.7   pd=60.6 ps=60.6  $ full row, about 0.45 pF, up before code 0 fires
-xdn   wl   wl_b      vss  vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.15 ad=4.64  as=4.64  pd=32.6 ps=32.6  $ quick turn-off caps the bitline swing
+xdn   wl   wl_b      vss  vss sky130_fd_pr__nfet_01v8 w=24.0 l=0.15 ad=6.96  as=6.96  pd=48.6 ps=48.6  $ quick turn-off caps the bitline swing
 .ends row_decoder_row
 
 * ---------------------------------------------------------------------------
@@ -136,15 +136,15 @@ cpc6  pc6 vss {62f*cvpp_cor}
 cpc7  pc7 vss {62f*cvpp_cor}
 
 * local wordline enable of the slice's 16 rows
-xle2n wle_local   wl_enable_b vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 enable gates and 52 um, quick fall ends the read
-xle2p wle_local   wl_enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ rise is not timed, the decode is later
+xle2n wle_local   wl_enable_b vss vss sky130_fd_pr__nfet_01v8 w=8.0  l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ 16 enable gates and 52 um, quick fall ends the read
+xle2p wle_local   wl_enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  $ the rise starts the write wordline, which the write timer ends
 cle   wle_local   vss {8f*cvpp_cor}
 
 * Enable line loads: the other 112 rows, seven other local enable inverters.
 * Wire estimates: 413 um of metal2 on each line along the drawn rows, 0.15 fF/um.
 xlpd  vdd pd_enable   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=112 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlwen vss wl_enable_b vss vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 m=7   ad=1.45 as=1.45 pd=10.6 ps=10.6
-xlwep vdd wl_enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 m=7   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlwen vss wl_enable_b vss vss sky130_fd_pr__nfet_01v8 w=8.0  l=0.15 m=7   ad=2.32 as=2.32 pd=16.6 ps=16.6
+xlwep vdd wl_enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 m=7   ad=1.74 as=1.74 pd=12.6 ps=12.6
 cpd   pd_enable   vss {62f*cvpp_cor}
 cwle  wl_enable_b vss {62f*cvpp_cor}
 

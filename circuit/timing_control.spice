@@ -35,7 +35,7 @@ xwt_pre  wtimer   pd_enable vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 a
 xwt_sw   wtimer   pd_enable wt_foot  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
 xwt_acc  wt_foot  vdd       wt_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71  $ bitcell access device
 xwt_pd   wt_stack vdd       vss      vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26  $ bitcell pull-down device
-xwt_cap  vss      wtimer    vss      vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.75 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ gate capacitor, sets the wordline width
+xwt_cap  vss      wtimer    vss      vss sky130_fd_pr__nfet_01v8 w=6.0  l=0.75 ad=1.74  as=1.74  pd=12.6 ps=12.6  $ gate capacitor, sets the wordline width; 4 um failed at fs once the end path was sped up
 xwd_n    wdone    wtimer    vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ trips high on the falling node
 xwd_p    wdone    wtimer    vdd      vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 xw5n  w5        wdone     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ releases the write bus as the far wordline falls
@@ -80,13 +80,13 @@ cwpl    write_pulse vss {96f*cvpp_cor}
 * The read end is taken from the trim stage ahead of the sense-enable tree,
 * and each row group needs one local inverter, so the far-end wordline falls
 * soon after SAE. The clock sets the line through one gate.
-xsbn1 stop_b    sense_fire vss  vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsbn2 stop_b    wend       vss  vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsbn1 stop_b    sense_fire vss  vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xsbn2 stop_b    wend       vss  vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsbp1 stop_b    sense_fire sb_m vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29  $ two in series, rise is not timed
 xsbp2 sb_m      wend       vdd  vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
 xe1n  wl_enable_b clk_gated e_m vss sky130_fd_pr__nfet_01v8 w=8.0  l=0.15 ad=2.32 as=1.16 pd=16.6 ps=8.29  $ two in series into eight local inverters and 413 um
 xe2n  e_m       stop_b     vss  vss sky130_fd_pr__nfet_01v8 w=8.0  l=0.15 ad=1.16 as=2.32 pd=8.29 ps=16.6
 xe1p  wl_enable_b clk_gated vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ clears the line in the low phase
-xe2p  wl_enable_b stop_b    vdd vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ quick rise ends the read wordline
+xe2p  wl_enable_b stop_b    vdd vdd sky130_fd_pr__pfet_01v8 w=32.0 l=0.15 ad=9.28 as=9.28 pd=64.6 ps=64.6  $ quick rise ends the read wordline, the far end within 100 ps of SAE
 
 .ends timing_control

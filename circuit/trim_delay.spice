@@ -13,7 +13,7 @@
 .subckt trim_unit node trim trim_b vdd vss
 xswitch_p node   trim_b cap  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13  $ passes the upper part of the fall
 xswitch_n node   trim   cap  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13  $ passes the lower part of the fall
-xcap      vss    cap    vss  vss sky130_fd_pr__nfet_01v8 w=1.9  l=0.6  ad=0.551 as=0.551 pd=4.4  ps=4.4   $ gate capacitor, one step of split
+xcap      vss    cap    vss  vss sky130_fd_pr__nfet_01v8 w=1.7  l=0.6  ad=0.493 as=0.493 pd=4.0  ps=4.0   $ gate capacitor, one step of split; code 7 stays under 400 mV of swing at ff
 .ends trim_unit
 
 * ---------------------------------------------------------------------------

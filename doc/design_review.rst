@@ -112,7 +112,8 @@ run that covers it. Where the covering part is not built yet, the pending row of
      - serious
      - At each process corner the slice calibrates at one supply and temperature extreme and
        reads at the other, both ways, held to the split and access limits.
-     - ``make calibrate-then-move``: all ten cases met (README).
+     - ``make calibrate-then-move``: nine of ten cases met; ff calibrated at 1.98 V and read at
+       1.62 V gives 114.7 mV, pending (README).
    * - S4
      - After calibration the host raises CEn and OEn. The pin table of the request asks for
        RDY low while CEn is high, but RDY stayed high.
@@ -156,14 +157,14 @@ results table.
        fell to 0.9 V.
      - serious
      - wl_enable_b rises from the trim stage ahead of the SAE tree through one local
-       inverter, a 4 um row gate PMOS and a 16 um driver NMOS. The write wordline ends on a
-       timer discharged through a copy of the cell's stack (read wordline tail and write
-       wordline width notes).
-     - Own rows ``bitline_swing`` (at most 400 mV) and ``half_selected`` (at least 1.2 V, met
-       at every corner). The swing row is missed at tt, ss, ff and sf, mostly by the two reads
-       that save words 1023 and 1015 at code 7 at the start of calibration; host reads swing
-       at most 383 mV except at ff, where they reach 400.8 mV at code 5 (calibration read
-       swing note). Pending with its figures.
+       inverter, and every stage of the end is sized for its falling edge (32 um wl_enable_b
+       PMOS, 8 um local enable NMOS, 6 um row gate PMOS, 24 um driver NMOS); six replica cells
+       and a smaller trim unit keep code 7 under 400 mV of swing. The write wordline ends on a
+       timer discharged through a copy of the cell's stack (read wordline tail, calibration
+       read swing and write wordline width notes).
+     - Own rows ``bitline_swing`` (at most 400 mV) and ``half_selected`` (at least 1.2 V), both
+       met at every corner: the largest swing is 344.9 mV at tt and 373.8 mV at ff, in the
+       reads that save words 1023 and 1015 at code 7 (README results table).
    * - L3
      - The supply was 0.885 mA at tt against 0.6 mA.
      - serious

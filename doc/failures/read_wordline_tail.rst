@@ -25,3 +25,6 @@ needs one local inverter, and the row gate and driver pull-down are sized for th
 fires once the end has reached the global enable line, so it rises as the far-end wordline falls.
 In the scratch read sweep the swing at the calibrated code was 236 to 290 mV at tt and at most
 360 mV at the other corners; the slice's own row holds the largest swing to 400 mV.
+
+The swing row was still missed at code 7 after this fix, because each stage was sized for its
+rising edge; the falling edges were sized later (calibration read swing note).

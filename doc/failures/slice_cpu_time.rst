@@ -56,3 +56,8 @@ table, made while the runs outside CI shared the machine (up to ten ngspice runs
 cores), it took 864 s at tt and 710 to 901 s at the other corners, so the CPU time depends on the
 load and the margin at tt is small. Node sets in place of the initial conditions are the next
 step, once every storage node is shown to settle where it was set.
+
+After the wordline end was resized (calibration read swing note), the `make check` run, made
+while the crossings and calibrate-then-move runs shared the eight cores, gave 775 s at tt (173,
+158 and 443 s over the three phases) and 697 to 814 s at the other corners; `signoff sim` at the
+five corners, with seven runs at once and nothing else, gave 697 s at tt.

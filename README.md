@@ -74,36 +74,39 @@ recorded these results. Limits are the specification's, and the project's own ro
 
 | Figure | tt | ss | ff | sf | fs | Limit |
 |---|---|---|---|---|---|---|
-| Read access CLK to Q (ns) | 1.749 | 2.792 | 1.338 | 2.204 | 2.236 | 2.5 at tt (stretch 2.0), 4.0 |
-| Bitline split at SAE, worst column (mV) | 165.6 | 238.9 | 184.2 | 204.4 | 149.1 | at least 120 |
+| Read access CLK to Q (ns) | 1.755 | 2.703 | 1.356 | 2.166 | 2.245 | 2.5 at tt (stretch 2.0), 4.0 |
+| Bitline split at SAE, worst column (mV) | 158.4 | 172.2 | 193.2 | 154.4 | 147.3 | at least 120 |
 | Read errors, checkerboard and inverse (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
 | RDY after reset release (cycles) | 15 | 15 | 15 | 15 | 15 | at most 24 |
-| Supply current over the pattern (mA) | 0.677 | | | | | at most 0.6 at tt, **not met** |
-| Write flip after wordline rise (ns) | 0.271 | 0.376 | 0.201 | 0.271 | 0.429 | at most 1.0 |
+| Supply current over the pattern (mA) | 0.701 | | | | | at most 0.6 at tt, **not met** |
+| Write flip after wordline rise (ns) | 0.268 | 0.383 | 0.198 | 0.273 | 0.419 | at most 1.0 |
 | Read static noise margin, extracted array (mV) | 416.5 | 418.8 | 384.7 | 310.9 | 426.0 | at least 120 |
 | Sense offset, 3 sigma of 30 seeded samples (mV) | -34.3 / +33.1 | | | | | -60 to 60 |
-| Standby, CEn high, clock running (uA) | | | 45.3 | | | stretch 5 at ff, **not met** |
-| Calibrated trim code (own row) | 4 | 5 | 5 | 6 | 4 | at least 2 |
+| Standby, CEn high, clock running (uA) | | | 45.4 | | | stretch 5 at ff, **not met** |
+| Calibrated trim code (own row) | 5 | 5 | 6 | 6 | 5 | at least 2 |
 | Margin expecting 1 / 0, sense bench (mV, own rows) | 99.2 / -99.2 | 97.9 / -97.9 | 100.7 / -96.1 | 91.8 / -90.2 | 93.3 / -91.7 | 75 to 105 |
-| Largest bitline swing in a read (mV, own row) | 470.7 | 486.6 | 519.4 | 422.8 | 374.2 | at most 400, **not met** |
-| Lowest half-selected bitline in a write (V, own row) | 1.500 | 1.361 | 1.599 | 1.316 | 1.404 | at least 1.2 |
+| Largest bitline swing in a read (mV, own row) | 344.9 | 341.0 | 373.8 | 290.8 | 290.7 | at most 400 |
+| Lowest half-selected bitline in a write (V, own row) | 1.483 | 1.328 | 1.588 | 1.311 | 1.355 | at least 1.2 |
 | write_pulse in reads / SAE in writes (% of VDD, own rows) | 0.1 / 0.0 | 0.1 / 0.0 | 0.1 / 0.0 | 0.1 / 0.0 | 0.1 / 0.0 | at most 10 |
-| Slice CPU time in the CI run of `.ci/run` (s) | 659 | 681 | 627 | 621 | 615 | 720 at tt, 1200 |
+| Slice CPU time in the `make check` run, machine shared (s) | 775 | 814 | 730 | 697 | 712 | 720 at tt, 1200 |
 
 Access and split are also held separately over reads after reads and after writes (own rows,
-all met; the largest access is after a write at every corner, by at most 17 ps). Every storage
+all met; access after a write is the larger by at most 11 ps, except at sf, where access after
+a read is the larger by 9 ps). Every storage
 node of the slice, write, standby and sense benches starts and ends outside 20% to 80% of VDD.
 The array configuration (`signoff/array.toml`) signs off with SIGNOFF PASS: zero DRC errors in
 KLayout and Magic, LVS match, capacitance-only extraction, read SNM as above, and its planted
 layout fault caught by LVS. The planted sense input width fault is caught by the offset row.
 
-The supply current splits by block group at tt as array 0.072, decoder 0.206, timing 0.254,
-mux, write and sense 0.096, registers and pins 0.043 and controller output buffers 0.006 mA,
-and by line as in the supply budget note. The slice's CPU time is the sum of its three phases
-(reset request, calibration up to RDY, pattern). In the CI run of `.ci/run` on a fresh clone
-(six runs at once on eight cores, 19 minutes for the whole of CI) they took 175, 116 and 368 s
-at tt. In the `make check` run above, made while the runs outside CI shared the machine, the
-slice took 864 s at tt and up to 901 s at ss, so the CPU time depends on the load.
+The supply current splits by block group at tt as array 0.065, decoder 0.218, timing 0.273,
+mux, write and sense 0.096, registers and pins 0.043 and controller output buffers 0.006 mA.
+The line-by-line split of the supply budget note was measured at commit 93625f6 (0.677 mA),
+before the wordline end was resized to meet the bitline swing row, which cost 24 uA (supply
+note). The slice's CPU time is the sum of its three phases (reset request, calibration up to
+RDY, pattern). In the `make check` run above, made while the runs outside CI shared the eight
+cores, they took 173, 158 and 443 s at tt, 775 s in all, over the 720 s target; with seven runs at
+once and nothing else (`signoff sim` at each corner, same circuit) the tt slice took 697 s. The
+CPU time depends on the load.
 
 ### 3.1 Runs outside CI
 
@@ -112,17 +115,18 @@ array, and are kept in `doc/` where they have a note of their own.
 
 | Run | Result |
 |---|---|
-| `make trim-sweep-all` | code 0 under 90 mV at every corner, code 6 over 250 mV at tt and ss only, steps 27 to 58 mV from code 1 upward; table in the trim sweep note |
-| `make calibrate-then-move` | calibration at 1.62 V -40 C and reads at 1.98 V -40 C, and the other way, at each process corner: split 158.7 to 316.8 mV, access at most 2.70 ns, no error, all ten met |
-| `make slice-mismatch` | the slice at tt with mismatch seeds 1 to 5: codes 5, 5, 4, 5, 5, splits 176.3, 203.1, 148.4, 174.7, 153.2 mV, no error, access at most 1.80 ns |
-| `make crossings` | the slice and the short benches at ss 1.62 V 85 C and ff 1.62 V 85 C: access 2.708 and 1.785 ns, split 162.2 and 146.3 mV, no error, codes 4 and 5, read SNM 403.7 and 348.5 mV, margins 103.8 / -102.3 and 82.7 / -81.2 mV; every row that holds at every corner is met at both, except the bitline swing at ff 1.62 V (403.2 mV) |
+| `make trim-sweep-all` | code 0 under 90 mV at every corner, code 6 at 166 to 229 mV against the planned 250 mV, steps 29 to 55 mV from code 2 upward with six under 35 mV; table in the trim sweep note |
+| `make calibrate-then-move` | calibration at 1.62 V -40 C and reads at 1.98 V -40 C, and the other way, at each process corner: nine of ten met (split 124.2 to 299.6 mV, access at most 2.70 ns, no error); ff calibrated at 1.98 V and read at 1.62 V gives 114.7 mV at code 6, **not met** |
+| `make slice-mismatch` | the slice at tt with mismatch seeds 1 to 5: codes 5, 5, 5, 6, 6, splits 101.6, 145.7, 152.0, 152.2, 143.2 mV, no error, access at most 1.80 ns; seed 1 is under 120 mV, **not met** |
+| `make crossings` | the slice and the short benches at ss 1.62 V 85 C and ff 1.62 V 85 C: access 2.720 and 1.804 ns, split 161.6 and 143.5 mV, no error, codes 5 and 6, read SNM 403.7 and 348.5 mV, margins 103.8 / -102.3 and 82.7 / -81.2 mV, bitline swing 316.2 and 291.9 mV; every row that holds at every corner is met at both |
 
 ### 3.2 Not met or not built
 
 Every item that is not met or not built stands in `signoff/pending`, which `make check` prints at
-its end. Among them are the supply row, the largest bitline swing (mostly in the two calibration
-reads at code 7), the trim range, the model, the logic bench and
-reset test of the sign-off, and the controller through the stock flow.
+its end. Among them are the supply row, the trim range, the split after calibrate-then-move at ff
+and with mismatch seed 1 (both traded against the bitline swing, calibration read swing note),
+the model, the logic bench and reset test of the sign-off, and the controller through the stock
+flow.
 
 ## 4. Use
 
