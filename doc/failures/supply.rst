@@ -63,6 +63,7 @@ sized for its falling edge, six replica cells and the longer write timer, the sl
 0.701 mA at tt (array 0.065, decoder 0.218, timing 0.273, column 0.096, io 0.043, controller
 buffers 0.006), against 0.677 mA before. The decoder and timing groups carry the larger end
 devices and their gate load on wl_enable_b and wle_local, which switch every cycle; the array
-group gained from the longer write wordline what it lost from the shorter read tail. The row
+group fell from 0.072 to 0.065 mA, the shorter read tail saving more than the longer write
+wordline costs. The row
 stays pending with this figure. The line-by-line table of the supply budget note was measured
 before this change.

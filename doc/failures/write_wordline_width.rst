@@ -30,7 +30,8 @@ have taken them under 1.2 V at sf and ss, so the half-selected row decided the w
 The read wordline's turn-off shares stop_b, wl_enable_b, the local enable and the row gate with
 the write wordline's end, so sizing them for a quick fall (calibration read swing note) also
 ended the write wordline earlier. The write bench at fs then failed: the cell in row 15,
-column 7 never flipped (4 errors), and the tt slice read two words back inverted
+column 7 never flipped (4 errors), and the tt slice read two bits wrong with a split of the
+wrong sign
 (``signoff sim signoff/figtide.toml write --corner fs`` and ``slice --corner tt``). The timer's
 gate capacitor went from 4 to 6 um; in scratch copies of the fs write deck 5 um flipped the cell
 in 0.420 ns and 6 um in 0.419 ns, and 6 um was kept for margin. The write bench then flipped at
