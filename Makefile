@@ -10,6 +10,7 @@ CORNER      ?= tt
 
 .PHONY: all generated logic test test-python test-logic slice signoff check clean
 .PHONY: trim-sweep trim-sweep-all crossings calibrate-then-move slice-mismatch extract
+.PHONY: plots plot-trim-sweep plot-access-curves
 
 all: generated logic layout
 
@@ -104,6 +105,21 @@ calibrate-then-move: all extract
 # whole slice at tt over five seeded mismatch samples
 slice-mismatch: all extract
 	$(PYTHON) scripts/slice_mismatch.py
+
+# ---------------------------------------------------------------------------
+# datasheet plots, outside CI, from the results in build/
+# ---------------------------------------------------------------------------
+
+SWEEP_DIR  ?= build/trim_sweep
+ACCESS_CSV ?= build/access_curves/access.csv
+
+plots: plot-trim-sweep plot-access-curves
+
+plot-trim-sweep:
+	$(PYTHON) scripts/plots.py trim-sweep --sweep-dir $(SWEEP_DIR) --output doc/trim_sweep.png
+
+plot-access-curves:
+	$(PYTHON) scripts/plots.py access-curves --csv $(ACCESS_CSV) --output doc/access_curves.png
 
 clean:
 	rm -rf build

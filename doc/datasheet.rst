@@ -1,0 +1,909 @@
+======================================
+Figtide 1024 x 32 SRAM macro datasheet
+======================================
+
+1. Description
+==============
+
+Figtide is a synchronous single-port SRAM macro of 1024 words by 32 bits for SKY130 at 1.8 V,
+made for the instruction and data memory of a small RISC-V processor. A read starts at the rising
+clock edge and is timed by the macro itself. A replica bitline, started with the wordline enable,
+fires the sense amplifiers through an NMOS-starved delay with 3 trim bits.
+
+After a reset request, a calibration controller in the macro searches for the shortest trim code at
+which every sense amplifier reads correctly while a signed margin takes at least 90 mV off the
+bitline split against the expected bit. It adds one code of guard and only then raises RDY. A
+passing code therefore proves a real bitline split, measured by the circuit on the macro's cells at
+the process, supply and temperature where it runs.
+
+The array has 128 rows of 256 columns with 8:1 column multiplexing. One slice of 16 rows by 16
+columns, holding data bits 0 and 1 of rows 112 to 127, is built on transistors. Each line that
+crosses the full macro carries its full-macro load in the slice. The other 112 rows hang on each
+bitline as off cells, and the other 240 columns load each wordline, which makes the slice the
+macro's worst path. The electrical figures of this datasheet are figures of that slice.
+
+2. Block diagram
+================
+
+The blocks and their main signals are shown below. The calibration controller is the only logic.
+The other blocks are SPICE subcircuits on the kit's nfet_01v8 and pfet_01v8 devices, hand-written
+except the array netlist, which a script types out.
+
+::
+
+    CLK CEn WEn A D ─┬──────────────────────────────────────────────┐
+                     │                                              │
+              ┌──────▼──────┐  A D WEn CEn   ┌────────────────┐      │
+              │ calib_ctrl  ├───────────────►│ input_register ├─ clk_gated, a_reg, d_reg, write, read
+              │ (falling    │                └───────┬────────┘
+              │  edge)      ├─ trim[2:0] ──┐         │
+              └──────▲──────┘              │ ┌───────▼────────┐ pd_enable  ┌─────────────┐
+                     │ q_int   margin_en,  │ │ timing_control ├───────────►│ row_decoder ├─ wl[15:0]
+                     │         margin_sign │ └─┬──────┬───────┘ wl_enable_b└──────┬──────┘
+                     │              │      │   │      │ wl_enable_b               │ wordline_load
+                     │              │      │   │ ┌────▼────┐  ┌──▼─────────┐ ┌────▼──────────┐
+                     │              │      │   │ │ replica ├─►│ trim_delay │ │ bitcell_array │
+                     │              │      │   │ └─────────┘  └─────┬──────┘ └────┬──────────┘
+                     │              │      │   │ pre_b,    sae      │             │ column_load
+                     │              │      │   │ write_pulse        │             │
+                     │              │   ┌──▼───▼────────────────────▼─┐   ┌───────▼───────┐
+                     └──────────────┴──►│ sense_amp (charge margin)   │◄──┤ column_mux,   │
+                                        └─────────┬───────────────────┘   │ precharge,    │
+                                         q_int    │                       │ write_driver  │
+                                        ┌─────────▼──────────┐            └───────────────┘
+                            CEn OEn ───►│ output_driver      ├─► Q[1:0], RDY
+                                        └────────────────────┘
+
+The function of each block is listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Function
+   * - calib_ctrl
+     - Calibration controller in SystemVerilog, clocked on the falling edge. It counts the reset
+       request, runs the trim search and drives A, D, WEn, CEn, trim and margin during
+       calibration.
+   * - input_register
+     - Edge-triggered registers for A and D, CEn and WEn latched in the clock gate, clock gated
+       by CEn.
+   * - row_decoder
+     - Clocked predecoders with full-macro line loads, 16 dynamic NAND3 rows and wordline
+       drivers gated by the wordline enable.
+   * - wordline_load
+     - The other 240 columns of a wordline, four RC sections with their gate load.
+   * - bitcell_array
+     - 16 x 16 6T cells, drawn in Magic and simulated as their extraction.
+   * - column_load
+     - The other 112 rows of a bitline pair, four RC sections with lumped off cells storing 0.
+   * - precharge
+     - Bitline and sense node precharge, with the row line load of 256 columns.
+   * - column_mux
+     - 3:8 column select with PMOS read and NMOS write pass gates.
+   * - write_driver
+     - Drives the selected pair from the registered D inside the write pulse.
+   * - sense_amp
+     - StrongARM latch with a charge-injection margin, SR output latch and write-through input.
+   * - output_driver
+     - Q and RDY gates with CEn, OEn and the calibration-done flag, each driving 20 fF.
+   * - replica
+     - Light replica wordline started by the wordline enable, a replica column with six cells
+       on, and its detector.
+   * - trim_delay
+     - One NMOS-starved stage with unit loads of 1, 2 and 4 switched by trim[2:0], and the
+       sense-enable (SAE) drivers.
+   * - timing_control
+     - Wordline enable, self-timed write pulse and precharge timing.
+
+2.1 Drawn array
+---------------
+
+The 16 x 16 array of the slice is drawn in Magic from the kit's device generators under the
+ordinary logic rules. Rows are mirrored to share bitline contacts and rails, and the cell pitch
+is 2.50 um by 3.23 um. In the run of section 7.1 the array configuration signed off with
+zero DRC errors in KLayout and Magic and an LVS match of its 1536 devices. Only its capacitance
+is extracted.
+
+The picture below shows the whole array on the left and, magnified on the right, its lower left
+corner of two columns by two rows. It is drawn by ``layout/plot_array.py`` (``make
+layout-picture``) from the GDS that ``make layout`` writes.
+
+.. figure:: array_layout.png
+   :alt: The drawn 16 x 16 bitcell array and a magnified corner of two cells by two cells
+
+   Drawn 16 x 16 array (left) and its lower left corner (right), with n-well, diffusion, tap,
+   poly, contacts, local interconnect, metal 1, via and metal 2 shown.
+
+3. Pins
+=======
+
+The pins of the macro are listed in the table below. The slice has the same pins with A, D and Q
+narrowed as noted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - Clock. The rising edge starts an access.
+   * - CEn
+     - in
+     - Chip enable, active low. High gives a deselected cycle.
+   * - WEn
+     - in
+     - Write enable, active low.
+   * - OEn
+     - in
+     - Output enable, active low.
+   * - A[9:0]
+     - in
+     - Address. A[9:3] selects the row and A[2:0] the column multiplexer position. The slice
+       holds rows with A[9:7] = 111.
+   * - D[31:0]
+     - in
+     - Write data. The slice has D[1:0].
+   * - Q[31:0]
+     - out
+     - Read data, zero while CEn or OEn is high or calibration is not done. The slice has Q[1:0].
+   * - RDY
+     - out
+     - Calibration done, shown while CEn is low.
+   * - VDD18M, VSSM
+     - supply
+     - 1.62 to 1.98 V. The slice bench splits VDD18M into five block groups (array, decoder,
+       timing, column, registers and pins) to measure their currents.
+
+4. Function
+===========
+
+4.1 Access cycle
+----------------
+
+A, D, WEn and CEn are captured at the rising CLK edge and held for the whole cycle. CEn and WEn
+are sampled on the free-running clock, and the clock of the other blocks is gated by CEn. In a
+read, the wordline is enabled at the rising edge and turned off by SAE. In a write, the wordline
+is a self-timed pulse that ends before CLK falls, and SAE does not fire. Bitlines, the replica
+bitline and the sense nodes are precharged while CLK is low. The output latch holds the last word
+read or written until the next access.
+
+Setup and hold times at the pins have not been measured. In the benches the pins change half a
+cycle before the rising edge, through 100 ohm with 100 ps edges.
+
+4.2 Function table
+------------------
+
+The operation of a cycle follows from the pins captured at its rising edge and from the
+calibration-done flag, as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 8 8 16 28 24
+
+   * - CEn
+     - WEn
+     - OEn
+     - Flag
+     - Cycle
+     - Array
+     - Q
+   * - 1
+     - x
+     - x
+     - x
+     - deselect
+     - No access. Trim code and flag are kept.
+     - 0
+   * - 0
+     - 1
+     - 0
+     - 1
+     - read
+     - Word at A is read.
+     - Word at A, one access time after CLK rises.
+   * - 0
+     - 0
+     - 0
+     - 1
+     - write-through
+     - D is written at A.
+     - D, from the output latch.
+   * - 0
+     - 1
+     - 1
+     - 1
+     - read
+     - Word at A is read.
+     - 0
+   * - 0
+     - 0
+     - 1
+     - 1
+     - write
+     - D is written at A.
+     - 0
+   * - 0
+     - x
+     - x
+     - 0
+     - ignored
+     - Only the controller's accesses during calibration.
+     - 0
+
+WEn low while CEn is high is a deselected cycle. It is counted only as part of a reset request
+(section 5).
+
+4.3 Q and RDY gating
+--------------------
+
+Q and RDY are gated at the output driver by the CEn and OEn pins themselves and by the
+calibration-done flag. The gates act at any time and do not wait for a clock edge. The table
+below gives both outputs for each state of the gate inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Condition
+     - Q
+     - RDY
+   * - CEn high
+     - 0
+     - 0
+   * - CEn low, flag clear
+     - 0
+     - 0
+   * - CEn low, flag set, OEn high
+     - 0
+     - 1
+   * - CEn low, flag set, OEn low
+     - output latch
+     - 1
+
+The flag is internal. A deselected cycle keeps it, so RDY returns with CEn low and no new
+calibration is needed.
+
+5. Reset request and calibration
+================================
+
+5.1 Reset request
+-----------------
+
+RDY and the trim code are undefined after power-up, so the host gives one reset request before
+the first access. The request and its release are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 60 24
+
+   * - Step
+     - Pins
+     - Cycles
+   * - request
+     - CEn high, WEn low, A alternating 2AA and 155 (hex) at each rising CLK edge
+     - 32 consecutive edges
+   * - release
+     - CEn low at a rising edge
+     - 1
+   * - calibration
+     - Host pins ignored. Words 1023 and 1015 are saved, used and restored.
+     - RDY within 24 cycles of the release
+
+Ordinary bus traffic does not produce the request. It is counted at each rising edge from the
+host pins, in any state of the controller, and resets the whole controller. A request takes 32
+edges, longer than a calibration, so a request given during calibration completes after it.
+
+5.2 Calibration sequence
+------------------------
+
+The controller changes the slice's inputs at the falling edge, half a cycle before the slice
+registers capture them. Counting the release as edge 0, the slice takes the accesses below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 44 14 28
+
+   * - Edge
+     - Access
+     - Trim code
+     - Margin
+   * - 0 to 2
+     - none (settling)
+     - 7
+     - off
+   * - 3, 4
+     - read word 1023 (P), then word 1015 (R), both saved in the controller
+     - 7
+     - off
+   * - 5, 6
+     - write P with zeros, then R with ones
+     - 7
+     - off
+   * - 7, 8
+     - first probe, reading P and then R
+     - 3
+     - against 0 for P, against 1 for R
+   * - 9, 10
+     - second probe
+     - 1 or 5
+     - as above
+   * - 11, 12
+     - third probe
+     - 0, 2, 4 or 6
+     - as above
+   * - 13, 14
+     - write the saved words back to P and R
+     - 7
+     - off
+   * - 15
+     - first host access, RDY high
+     - passing code + 1
+     - off
+
+A probe passes when both reads return all bits correctly. Each probe decides one bit of the code
+from the top, testing that bit as 0 with the lower bits as 1, so the three probes find the
+smallest passing code from 0 to 6. The flag is set and the trim code becomes that code plus one
+at the falling edge after edge 14. If no code up to 6 passes, the flag stays clear, the trim code
+stays 7, RDY stays low and Q stays at zero until a new request.
+
+5.3 Timing diagram
+------------------
+
+The diagram below follows the controller's sequence for a host that holds CEn low after the
+release. Codes c1 to c3 are the codes of the three probes, and c is the smallest passing code.
+rdP and rdR are the saving reads, wrP and wrR the writes of the calibration data and of the saved
+words, and prP and prR the probe reads.
+
+::
+
+    edge    -32 -31  ·· -2  -1  0   1   2   3   4   5   6   7   8   9   10  11  12  13  14  15
+    CLK     /‾\_/‾\_ ·· /‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_
+    CEn     ‾‾‾‾‾‾‾‾ ·· ‾‾‾‾‾‾\_________________________________________________________________
+    WEn     ________ ·· ______xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx‾‾‾‾
+    A       |2AA|155 ·· |2AA|155|xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx|A
+    RDY     ________ ·· __________________________________________________________________/‾‾‾‾‾
+
+    access  -   -    ·· -   -   -   -   -   rdP rdR wrP wrR prP prR prP prR prP prR wrP wrR host
+    trim             ··         7   7   7   7   7   7   7   c1  c1  c2  c2  c3  c3  7   7   c+1
+    margin           ··         -   -   -   -   -   -   -   0   1   0   1   0   1   -   -   -
+
+The slice measures RDY 15 cycles after the release at each of the five corners (section 7.2),
+and reads words 1023 and 1015 back after RDY with the data that they held before calibration.
+
+6. Operating conditions
+=======================
+
+The conditions under which the figures of this datasheet were taken are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Value
+   * - Supply VDD18M
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Clock
+     - 100 MHz, 50% duty cycle
+   * - Q and RDY load
+     - 20 fF each
+   * - Input pins
+     - through 100 ohm, 100 ps edges
+
+The corners of the limits are listed below. In this kit's corner names the NMOS letter comes
+second, so sf is fast NMOS with slow PMOS and fs is slow NMOS with fast PMOS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Wire R and C
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+   * - ss
+     - ss
+     - 1.62
+     - -40
+     - high
+   * - ff
+     - ff
+     - 1.98
+     - 85
+     - low
+   * - sf
+     - sf
+     - 1.62
+     - 85
+     - typical
+   * - fs
+     - fs
+     - 1.62
+     - 85
+     - typical
+
+7. Electrical characteristics
+=============================
+
+7.1 Source of the figures
+-------------------------
+
+The figures of sections 7.2 and 7.3 were made by ``make check`` (the whole ``signoff run`` of
+``signoff/figtide.toml`` and ``signoff/array.toml``) on the circuit of commit 78dac10, and
+recorded in commit a47dc9c. The simulator is ngspice with the SKY130A device models. The source
+column of each table names what was simulated, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 58 30
+
+   * - Source
+     - Simulated circuit
+     - Benches
+   * - slice
+     - schematic blocks with the drawn array's capacitance-only extraction
+     - slice, write, standby
+   * - sense
+     - sense amplifier schematic with the source impedance of a bitline
+     - sense
+   * - array
+     - the drawn array's capacitance-only extraction alone
+     - snm
+
+The slice bench gives a reset request, calibrates, and reads words 1023 and 1015 back. It then
+writes a checkerboard to eight words, which take each row address bit both ways and use positions 0
+and 7, reads it back, and does the same with its inverse. Access is the latest CLK to Q time at 50%
+of VDD over the host's reads, and split is the smallest bitline difference at the multiplexer input
+at SAE over the same reads.
+
+7.2 Figures at each corner
+--------------------------
+
+The figures at each corner are listed in the table below with the specification's limits. A
+limit marked own is the project's own row. A blank cell is a corner at which the row is not
+judged, and no figure is given there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 8 8 8 8 8 15 12
+
+   * - Figure
+     - Source
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Limit
+     - Status
+   * - Read access, CLK to Q (ns)
+     - slice
+     - 1.755
+     - 2.703
+     - 1.356
+     - 2.166
+     - 2.245
+     - at most 2.5 at tt, 4.0 at each corner (stretch 2.0 at tt)
+     - met, stretch met
+   * - Bitline split at SAE, worst column (mV)
+     - slice
+     - 158.4
+     - 172.2
+     - 193.2
+     - 154.4
+     - 147.3
+     - at least 120
+     - met
+   * - Read errors, checkerboard and inverse (bits)
+     - slice
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+   * - Calibrated trim code
+     - slice
+     - 5
+     - 5
+     - 6
+     - 6
+     - 5
+     - at least 2 (own)
+     - met
+   * - RDY after reset release (cycles)
+     - slice
+     - 15
+     - 15
+     - 15
+     - 15
+     - 15
+     - at most 24
+     - met
+   * - Supply current over the pattern at 100 MHz (mA)
+     - slice
+     - 0.701
+     -
+     -
+     -
+     -
+     - at most 0.6 at tt
+     - **not met**
+   * - Standby current, CEn high, clock running (uA)
+     - slice
+     -
+     -
+     - 45.4
+     -
+     -
+     - stretch, at most 5 at ff
+     - **not met** (stretch)
+   * - Sense amplifier offset, 3 sigma of 30 seeded mismatch samples (mV)
+     - sense
+     - -34.3 / +33.1
+     -
+     -
+     -
+     -
+     - -60 to 60
+     - met
+   * - Read static noise margin (mV)
+     - array
+     - 416.5
+     - 418.8
+     - 384.7
+     - 310.9
+     - 426.0
+     - at least 120
+     - met
+   * - Write flip after wordline rise (ns)
+     - slice
+     - 0.268
+     - 0.383
+     - 0.198
+     - 0.273
+     - 0.419
+     - at most 1.0
+     - met
+
+The supply row is missed after three recorded attempts, and the current of each block group is
+given in *Figtide supply budget*, section 2. The offset row holds both tails of the 30 samples
+at tt.
+
+7.3 Margin and internal levels
+------------------------------
+
+The project's own rows on the margin and on the bitline levels are listed in the table below. The
+margin is the split at which the sense amplifier, with nominal devices, reads the expected bit
+with the margin on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 10 10 10 10 10 9 8
+
+   * - Figure
+     - Source
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Limit
+     - Status
+   * - Margin expecting 1 / 0 (mV)
+     - sense
+     - 99.2 / -99.2
+     - 97.9 / -97.9
+     - 100.7 / -96.1
+     - 91.8 / -90.2
+     - 93.3 / -91.7
+     - 75 to 105
+     - met
+   * - Largest bitline swing in a read (mV)
+     - slice
+     - 344.9
+     - 341.0
+     - 373.8
+     - 290.8
+     - 290.7
+     - at most 400
+     - met
+   * - Lowest half-selected bitline in a write (V)
+     - slice
+     - 1.483
+     - 1.328
+     - 1.588
+     - 1.311
+     - 1.355
+     - at least 1.2
+     - met
+
+7.4 Trim sweep
+--------------
+
+The plot below gives the bitline split at SAE for each trim code at each corner, with the margin
+off. Each code reads word 1023 (ones) and word 1015 (zeros) at position 7, and the smaller of the
+four splits is plotted. Crosses mark codes at which the reads gave wrong bits. The figures come
+from ``make trim-sweep-all`` on the circuit of commit 78dac10 (the slice with the drawn array's
+capacitance-only extraction), whose table is in *Trim sweep at every corner*, section 1. The plot
+is drawn by ``scripts/plots.py`` (``make plots``) from the summaries of that run.
+
+.. figure:: trim_sweep.png
+   :alt: Bitline split at SAE against trim code at the five corners
+
+   Bitline split at SAE against trim code. The dashed line is the 90 mV under which code 0 must
+   lie, and the dotted line the 120 mV split limit.
+
+The trim stage was planned against the targets in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 46 20
+
+   * - Target
+     - Figure
+     - Status
+   * - Code 0 under 90 mV at each corner
+     - at most 2.1 mV (fs)
+     - met
+   * - Code 6 over 250 mV at each corner
+     - 166 mV (sf) to 229 mV (ss)
+     - **not met**
+   * - Step of 35 to 60 mV from code 2 upward
+     - 29 to 55 mV, six steps under 35 mV
+     - **not met**
+
+Code 6 is held down because the bitline swing at code 7 is its split plus a tail of 60 to 90 mV,
+and a higher code 6 would put code 7 at ff over the 400 mV swing row. Calibration ends at code 5
+or 6 at each corner (section 7.2).
+
+7.5 Stability and start-up
+--------------------------
+
+The design has no feedback amplifier and no self-biased block, so no stability or start-up figure
+applies. The trim delay is starved by devices switched from the rails, not by a bias generator.
+
+8. Runs outside CI
+==================
+
+The runs in this section were made outside CI on the circuit of commit 78dac10. Their figures
+are read from the summaries that the runs write. The slice figures come from the schematic blocks
+with the drawn array's capacitance-only extraction, the margins from the sense amplifier
+schematic and the read static noise margin from the extracted array.
+
+8.1 Crossings
+-------------
+
+``make crossings`` runs the slice and the short benches at two crossings of the specified ranges.
+The figures are listed in the table below. Each row that the limits hold at all five corners is met
+at both crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - ss, 1.62 V, 85 C
+     - ff, 1.62 V, 85 C
+     - Limit
+   * - Read access, CLK to Q (ns)
+     - 2.720
+     - 1.804
+     - at most 4.0
+   * - Bitline split at SAE, worst column (mV)
+     - 161.6
+     - 143.5
+     - at least 120
+   * - Read errors (bits)
+     - 0
+     - 0
+     - 0
+   * - Calibrated trim code
+     - 5
+     - 6
+     - at least 2
+   * - RDY after reset release (cycles)
+     - 15
+     - 15
+     - at most 24
+   * - Read static noise margin (mV)
+     - 403.7
+     - 348.5
+     - at least 120
+   * - Write flip after wordline rise (ns)
+     - 0.455
+     - 0.254
+     - at most 1.0
+   * - Margin expecting 1 / 0 (mV)
+     - 103.8 / -102.3
+     - 82.7 / -81.2
+     - 75 to 105
+   * - Largest bitline swing in a read (mV)
+     - 316.2
+     - 291.9
+     - at most 400
+   * - Lowest half-selected bitline in a write (V)
+     - 1.354
+     - 1.288
+     - at least 1.2
+
+The crossing of high wire resistance and capacitance against fast devices is not among the
+recorded runs.
+
+8.2 Calibrate then move
+-----------------------
+
+``make calibrate-then-move`` calibrates the slice at one end of the supply range and then reads
+words 1023 and 1015 at the other end, at the calibrated code, both at -40 C. The results at each
+process corner are listed in the table below, held to the split and access limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Calibrated at
+     - Read at
+     - Code
+     - Split (mV)
+     - Access (ns)
+     - Errors
+     - Status
+   * - tt
+     - 1.62 V
+     - 1.98 V
+     - 6
+     - 251.9
+     - 1.466
+     - 0
+     - met
+   * - tt
+     - 1.98 V
+     - 1.62 V
+     - 5
+     - 156.1
+     - 2.108
+     - 0
+     - met
+   * - ss
+     - 1.62 V
+     - 1.98 V
+     - 5
+     - 233.1
+     - 1.751
+     - 0
+     - met
+   * - ss
+     - 1.98 V
+     - 1.62 V
+     - 5
+     - 184.9
+     - 2.696
+     - 0
+     - met
+   * - ff
+     - 1.62 V
+     - 1.98 V
+     - 7
+     - 231.9
+     - 1.213
+     - 0
+     - met
+   * - ff
+     - 1.98 V
+     - 1.62 V
+     - 6
+     - 114.7
+     - 1.690
+     - 0
+     - **not met** (split)
+   * - sf
+     - 1.62 V
+     - 1.98 V
+     - 7
+     - 299.6
+     - 1.500
+     - 0
+     - met
+   * - sf
+     - 1.98 V
+     - 1.62 V
+     - 6
+     - 124.2
+     - 2.184
+     - 0
+     - met
+   * - fs
+     - 1.62 V
+     - 1.98 V
+     - 4
+     - 174.2
+     - 1.415
+     - 0
+     - met
+   * - fs
+     - 1.98 V
+     - 1.62 V
+     - 5
+     - 187.0
+     - 2.157
+     - 0
+     - met
+
+The ff case calibrated at 1.98 V misses the split row by 5.3 mV. The trade between this split and
+the bitline swing row is recorded in *Bitline swing over 400 mV in calibration reads*, section 5.
+
+8.3 Mismatch
+------------
+
+``make slice-mismatch`` runs the whole slice at tt with five seeded mismatch samples. The
+results are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Code
+     - Split (mV)
+     - Errors
+     - Access (ns)
+     - RDY (cycles)
+     - Status
+   * - 1
+     - 5
+     - 101.6
+     - 0
+     - 1.757
+     - 15
+     - **not met** (split)
+   * - 2
+     - 5
+     - 145.7
+     - 0
+     - 1.765
+     - 15
+     - met
+   * - 3
+     - 5
+     - 152.0
+     - 0
+     - 1.754
+     - 15
+     - met
+   * - 4
+     - 6
+     - 152.2
+     - 0
+     - 1.799
+     - 15
+     - met
+   * - 5
+     - 6
+     - 143.2
+     - 0
+     - 1.796
+     - 15
+     - met
+
+With seed 1 the cell of the worst column is weaker than the cells of words 1023 and 1015 that the
+probes read (*Bitline swing over 400 mV in calibration reads*, section 5).
+
+9. Open items
+=============
+
+The supply current, the trim range, the split after calibrate-then-move at ff and the split with
+mismatch seed 1 are not met, and the standby stretch row is missed. Each of the first four stands
+in ``signoff/pending`` with its figure, together with the parts of the sign-off that are not
+built yet.

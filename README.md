@@ -13,6 +13,10 @@ One slice of 16 rows by 16 columns, carrying data bits 0 and 1, is built on tran
 the 16 x 16 array drawn in Magic and simulated as its extraction. Every line that crosses the
 full macro carries its full-macro load in the slice, so the slice is the macro's worst path.
 
+The datasheet (*Figtide 1024 x 32 SRAM macro datasheet*, in `doc/`) describes the pins, the
+function, the reset request and calibration sequence, and the figures at each corner with the
+source and run of each.
+
 ## 1. Block diagram
 
 ```
@@ -71,6 +75,8 @@ Every figure below is from the slice on transistors: the schematic blocks with t
 capacitance-only extraction, simulated in ngspice with the SKY130A device models, by `make check`
 (the whole `signoff run` of `signoff/figtide.toml` and `signoff/array.toml`) at the commit that
 recorded these results. Limits are the specification's, and the project's own rows are marked.
+The datasheet, section 7, gives these figures with the source of each and the trim sweep plot,
+and its section 8 the runs outside CI in full.
 
 | Figure | tt | ss | ff | sf | fs | Limit |
 |---|---|---|---|---|---|---|
@@ -132,9 +138,9 @@ flow.
 
 The project needs the sign-off command `signoff` (it is installed on the machine image, read
 `signoff help`), ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Magic, the SKY130A PDK under
-`$PDK_ROOT`, and Debian's Python 3 with pytest from apt (`python3-pytest`). Only a last line of
-`SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failing item is
-listed in `signoff/pending`.
+`$PDK_ROOT`, and Debian's Python 3 with pytest and matplotlib from apt (`python3-pytest`,
+`python3-matplotlib`). Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off;
+`SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 Run the whole slice at typical (the main job):
 
@@ -156,6 +162,10 @@ Runs outside CI, each writing its results under `build/`:
 | `make calibrate-then-move` | calibration at one supply and temperature extreme, reads at the other |
 | `make slice-mismatch` | the slice at tt over five seeded mismatch samples |
 
+`make plots` draws the datasheet's plots into `doc/` from the results under `build/`, with
+Debian's Python (`PYENV_VERSION=system`). `SWEEP_DIR` and `ACCESS_CSV` point it at results kept
+elsewhere.
+
 ## 5. Layout of the repository
 
 | Folder | Contents |
@@ -166,6 +176,6 @@ Runs outside CI, each writing its results under `build/`:
 | tb/ | the controller's self-checking Icarus testbench |
 | layout/ | the Magic script that draws the array, its make fragment and picture script |
 | signoff/ | the configurations, the locked limits and `pending` |
-| scripts/ | generators of regular netlists and decks, measurement scripts and runs outside CI |
+| scripts/ | generators of regular netlists and decks, measurement scripts, runs outside CI and plots |
 | tests/ | unit tests of the scripts, own test inputs, planted faults |
-| doc/ | design review table, supply budget, trim sweep, design failure notes, array picture |
+| doc/ | datasheet and its plots, design review table, supply budget, trim sweep, design failure notes, array picture |
