@@ -9,7 +9,7 @@ CALIB_RTL   := rtl/calib_ctrl.sv
 CORNER      ?= tt
 
 .PHONY: all generated logic test test-python test-logic slice signoff check clean
-.PHONY: trim-sweep trim-sweep-all crossings calibrate-then-move slice-mismatch extract
+.PHONY: trim-sweep trim-sweep-all crossings calibrate-then-move slice-mismatch slice-bridge extract
 .PHONY: plots plot-trim-sweep plot-access-curves
 
 all: generated logic layout
@@ -105,6 +105,10 @@ calibrate-then-move: all extract
 # whole slice at tt over five seeded mismatch samples
 slice-mismatch: all extract
 	$(PYTHON) scripts/slice_mismatch.py
+
+# whole slice at tt with the usual and with 1 ns controller bridges, which must pick the same code
+slice-bridge: all extract
+	$(PYTHON) scripts/slice_bridge.py
 
 # ---------------------------------------------------------------------------
 # datasheet plots, outside CI, from the results in build/

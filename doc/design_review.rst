@@ -43,8 +43,8 @@ run that covers it. Where the covering part is not built yet, the pending row of
        so each probe ran with the previous probe's settings.
      - serious
      - The controller runs on the falling edge and changes every output there.
-     - Slice bench with explicit bridge delays. The run with 1 ns bridge delays is pending
-       (``slice_bridge_1ns``).
+     - Slice bench with explicit bridge delays. ``make slice-bridge`` ran the slice at tt with
+       1 ns bridge delays: code 5, split 158.4 mV and no error, as with the usual delays.
    * - R4
      - With the replica started after the array wordline, code 0 already gave 150 to 200 mV of
        split, so the search always returned code 0 and proved no margin.

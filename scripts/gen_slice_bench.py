@@ -287,17 +287,23 @@ CONTROL_OUTPUTS = (["cen", "wen"] + [f"a{bit}" for bit in range(9, -1, -1)] + ["
 HOST_PINS = ["cen", "wen"] + [f"a{bit}" for bit in range(10)] + ["d0", "d1"]
 
 
-def controller(lines):
+# bridge delays (ps): to bits, to volts and the cosimulation's own
+BRIDGE_PS = (50, 100, 100)
+
+
+def controller(lines, bridge_ps=BRIDGE_PS):
     add = lines.append
+    to_bits, to_volts, cosim = bridge_ps
     add("vdd_ctrl     vdd_ctrl     0 {vdd}")
     add("vdd_half     vdd_half     0 {vdd/2}")
     add("")
     add("* calibration controller in Icarus, explicit bridge delays")
     host = ["clk", "cen", "wen"] + [f"a{bit}" for bit in range(9, -1, -1)] + ["d1", "d0", "q_int1", "q_int0"]
-    add(".model to_bits  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p")
+    add(f".model to_bits  adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={to_bits}p fall_delay={to_bits}p")
     add(".model to_volts dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f"
-        " t_rise=100p t_fall=100p")
-    add('.model ctrl     d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/calib_cosim.vvp"] delay=100p')
+        f" t_rise={to_volts}p t_fall={to_volts}p")
+    add('.model ctrl     d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/calib_cosim.vvp"]'
+        f" delay={cosim}p")
     add(f"a_in  [{' '.join(host)}]")
     add(f"+     [{' '.join('dig_' + name for name in host)}] to_bits")
     add(f"a_ctl [{' '.join('dig_' + name for name in host)}]")
@@ -442,7 +448,7 @@ def phase_record(lines, phase, redirect):
 STATIC_DEFAULT = dict(trim0=1, trim1=1, trim2=0, margin_en=0, margin_sign=0, ready=1)
 
 
-def controller_deck(bench, title, plan=None):
+def controller_deck(bench, title, plan=None, bridge_ps=BRIDGE_PS):
     plan = PLANS[bench]() if plan is None else plan
     lines = []
     add = lines.append
@@ -450,7 +456,7 @@ def controller_deck(bench, title, plan=None):
     add("* The clock starts high so that the controller settles at its first falling")
     add("* edge before the first rising edge reaches the slice registers.")
     pin_sources(plan, lines, ["oen"] + HOST_PINS)
-    controller(lines)
+    controller(lines, bridge_ps)
     names = HOST_PINS + ["trim0", "trim1", "trim2", "margin_en", "margin_sign", "ready"]
     slice_instance(lines, {name: f"slice_{name}" for name in names})
     initial_conditions(lines, cell_background)
@@ -480,9 +486,9 @@ def static_deck(bench, title, levels, background, transient, wen_start=1):
     return "\n".join(lines) + "\n"
 
 
-def slice_deck(pattern=True):
+def slice_deck(pattern=True, bridge_ps=BRIDGE_PS):
     title = "Figtide slice: reset request, calibration, read-back" + (", checkerboard and inverse" if pattern else "")
-    return controller_deck("slice", title, slice_plan(pattern))
+    return controller_deck("slice", title, slice_plan(pattern), bridge_ps)
 
 
 def calibration_deck():

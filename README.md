@@ -124,6 +124,7 @@ array, and are kept in `doc/` where they have a note of their own.
 | `make trim-sweep-all` | code 0 under 90 mV at every corner, code 6 at 166 to 229 mV against the planned 250 mV, steps 29 to 55 mV from code 2 upward with six under 35 mV; table in the trim sweep note |
 | `make calibrate-then-move` | calibration at 1.62 V -40 C and reads at 1.98 V -40 C, and the other way, at each process corner: nine of ten met (split 124.2 to 299.6 mV, access at most 2.70 ns, no error); ff calibrated at 1.98 V and read at 1.62 V gives 114.7 mV at code 6, **not met** |
 | `make slice-mismatch` | the slice at tt with mismatch seeds 1 to 5: codes 5, 5, 5, 6, 6, splits 101.6, 145.7, 152.0, 152.2, 143.2 mV, no error, access at most 1.80 ns; seed 1 is under 120 mV, **not met** |
+| `make slice-bridge` | the slice at tt with the controller's bridge delays at 1 ns instead of 50 and 100 ps: code 5, split 158.4 mV, access 1.755 ns, no error, RDY after 15 cycles, the same as with the usual delays |
 | `make crossings` | the slice and the short benches at ss 1.62 V 85 C and ff 1.62 V 85 C: access 2.720 and 1.804 ns, split 161.6 and 143.5 mV, no error, codes 5 and 6, read SNM 403.7 and 348.5 mV, margins 103.8 / -102.3 and 82.7 / -81.2 mV, bitline swing 316.2 and 291.9 mV; every row that holds at every corner is met at both |
 
 ### 3.2 Not met or not built
@@ -161,6 +162,7 @@ Runs outside CI, each writing its results under `build/`:
 | `make crossings` | the slice and short benches at ss 1.62 V 85 C and ff 1.62 V 85 C |
 | `make calibrate-then-move` | calibration at one supply and temperature extreme, reads at the other |
 | `make slice-mismatch` | the slice at tt over five seeded mismatch samples |
+| `make slice-bridge` | the slice at tt with the usual and with 1 ns controller bridge delays |
 
 `make plots` draws the datasheet's plots into `doc/` from the results under `build/`, with
 Debian's Python (`PYENV_VERSION=system`). `SWEEP_DIR` and `ACCESS_CSV` point it at results kept
