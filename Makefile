@@ -6,9 +6,11 @@ PYTHON      ?= python3
 CONFIG      := signoff/figtide.toml
 LOGIC_BUILD := build/logic
 CALIB_RTL   := rtl/calib_ctrl.sv
+MODEL       := model/figtide_model.sv
+MODEL_TT    := model/params/tt.txt
 CORNER      ?= tt
 
-.PHONY: all generated logic test test-python test-logic slice signoff check clean
+.PHONY: all generated logic test test-python test-logic test-model slice signoff check clean
 .PHONY: trim-sweep trim-sweep-all crossings calibrate-then-move slice-mismatch extract
 
 all: generated logic layout
@@ -34,7 +36,7 @@ FORCE:
 # calibration controller
 # ---------------------------------------------------------------------------
 
-logic: $(LOGIC_BUILD)/calib_ctrl_tb.vvp $(LOGIC_BUILD)/calib_cosim.vvp
+logic: $(LOGIC_BUILD)/calib_ctrl_tb.vvp $(LOGIC_BUILD)/calib_cosim.vvp $(LOGIC_BUILD)/figtide_tb.vvp
 
 $(LOGIC_BUILD)/calib_ctrl_tb.vvp: $(CALIB_RTL) tb/array_behaviour.sv tb/calib_ctrl_tb.sv
 	mkdir -p $(LOGIC_BUILD)
@@ -45,16 +47,31 @@ $(LOGIC_BUILD)/calib_cosim.vvp: bench/calib_cosim.sv $(CALIB_RTL)
 	iverilog -g2012 -Wall -s calib_cosim -o $@ $^
 
 # ---------------------------------------------------------------------------
+# macro model
+# ---------------------------------------------------------------------------
+
+$(LOGIC_BUILD)/figtide_tb.vvp: $(CALIB_RTL) $(MODEL) tb/figtide_tb.sv
+	mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -Wall -s figtide_tb -o $@ $^
+
+# ---------------------------------------------------------------------------
 # tests
 # ---------------------------------------------------------------------------
 
-test: test-python test-logic
+test: test-python test-logic test-model
 
 test-python:
 	$(PYTHON) -m pytest -q tests
 
 test-logic: $(LOGIC_BUILD)/calib_ctrl_tb.vvp
 	vvp -n $<
+
+# The model's bench ends with its failure count, which must be the last figure and zero.
+test-model: $(LOGIC_BUILD)/figtide_tb.vvp
+	vvp -n $< +params=$(MODEL_TT) > $(LOGIC_BUILD)/figtide_tb.log || { cat $(LOGIC_BUILD)/figtide_tb.log; exit 1; }
+	@cat $(LOGIC_BUILD)/figtide_tb.log
+	@grep -E '^[a-z_]+ = ' $(LOGIC_BUILD)/figtide_tb.log | tail -n 1 | grep -qx 'failures = 0' \
+	  || { echo "figtide_tb: the last figure is not failures = 0"; exit 1; }
 
 # ---------------------------------------------------------------------------
 # benches and sign-off
