@@ -11,7 +11,7 @@ MODEL_TT    := model/params/tt.txt
 CORNER      ?= tt
 
 .PHONY: all generated logic test test-python test-logic test-model slice signoff check clean
-.PHONY: trim-sweep trim-sweep-all crossings calibrate-then-move slice-mismatch extract
+.PHONY: trim-sweep trim-sweep-all crossings calibrate-then-move slice-mismatch extract access-curves
 
 all: generated logic layout
 
@@ -121,6 +121,10 @@ calibrate-then-move: all extract
 # whole slice at tt over five seeded mismatch samples
 slice-mismatch: all extract
 	$(PYTHON) scripts/slice_mismatch.py
+
+# model access at tt over supply and Q load, with slice reads at three points
+access-curves: all extract
+	$(PYTHON) scripts/access_curves.py
 
 clean:
 	rm -rf build
