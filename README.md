@@ -125,8 +125,41 @@ array, and are kept in `doc/` where they have a note of their own.
 Every item that is not met or not built stands in `signoff/pending`, which `make check` prints at
 its end. Among them are the supply row, the trim range, the split after calibrate-then-move at ff
 and with mismatch seed 1 (both traded against the bitline swing, calibration read swing note),
-the model, the logic bench and reset test of the sign-off, and the controller through the stock
-flow.
+the logic bench and reset test of the sign-off, and the controller through the stock flow.
+
+### 3.3 Model
+
+`model/figtide_model.sv` is a real-number model of the full macro around the controller
+(`rtl/calib_ctrl.sv`, WIDTH 32), which does the real calibration. The SAE delay after the
+wordline enable is a fixed part plus one weight for each trim bit. The split at SAE is a slope
+times the time from the far-end wordline to SAE, and a margin read returns the expected bit only
+where that split beats the margin and the sense offset. The access time is the sum of the
+slice's stages from CLK to the wordline enable, to SAE at the code, through the sense amplifier
+and latch, and through the Q gate and driver into 20 fF.
+
+The model bench (`bench/model_bench.py`, bench `model`) takes these parameters at each corner
+from two fixtures built of the slice's schematic blocks, one from CLK to Q with its bitlines held
+by sources and one of a drawn column's cells and loads, and from the sense amplifier alone. It
+writes them to a file, calibrates the model in Icarus, and then reads the slice, with the drawn
+array's extraction, once at the model's code. The files of the five corners are kept in
+`model/params/`. The table below gives the runs `signoff sim signoff/figtide.toml model --corner C`
+at commit 7e6ac05, each corner by itself.
+
+| Figure | tt | ss | ff | sf | fs | Limit |
+|---|---|---|---|---|---|---|
+| Model's calibrated code | 5 | 5 | 5 | 6 | 5 | |
+| Model's split at its code (mV, own row) | 169.5 | 181.7 | 155.1 | 175.8 | 153.5 | at least 120 |
+| Model access (ns) | 1.750 | 2.696 | 1.305 | 2.161 | 2.248 | |
+| Slice read at the model's code, access (ns) | 1.760 | 2.696 | 1.317 | 2.179 | 2.247 | |
+| Slice read at the model's code, split (mV) | 170.6 | 184.9 | 158.8 | 166.1 | 155.4 | |
+| Model access error against the slice (%) | 0.57 | 0.00 | 0.91 | 0.83 | 0.04 | at most 10 |
+| Model bench CPU time (s) | 174 | 171 | 169 | 162 | 163 | |
+
+The model calibrates to the code of the slice run of section 3 at tt, ss, sf and fs, and one code
+lower at ff (5 against 6). Its testbench (`tb/figtide_tb.sv`, run by `make test-model` with the tt
+parameters) checks deselected cycles, reads, writes, write-through, OEn and CEn gating,
+calibration to RDY within 24 cycles, the restored words P and R, and that reads fail at a forced
+code 0.
 
 ## 4. Use
 
@@ -155,15 +188,17 @@ Runs outside CI, each writing its results under `build/`:
 | `make crossings` | the slice and short benches at ss 1.62 V 85 C and ff 1.62 V 85 C |
 | `make calibrate-then-move` | calibration at one supply and temperature extreme, reads at the other |
 | `make slice-mismatch` | the slice at tt over five seeded mismatch samples |
+| `make access-curves` | model access at tt over supply and Q load, slice reads at three points (`build/access_curves/access.csv`) |
 
 ## 5. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit a block, `slice.spice` at the top, the generated array |
-| bench/ | ngspice decks of the benches and the controller's cosimulation wrapper |
+| bench/ | ngspice decks of the benches, the controller's cosimulation wrapper, the model bench |
 | rtl/ | `calib_ctrl.sv`, the only logic |
-| tb/ | the controller's self-checking Icarus testbench |
+| model/ | the real-number model of the macro and its parameter files, one for each corner |
+| tb/ | the self-checking Icarus testbenches of the controller and of the model |
 | layout/ | the Magic script that draws the array, its make fragment and picture script |
 | signoff/ | the configurations, the locked limits and `pending` |
 | scripts/ | generators of regular netlists and decks, measurement scripts and runs outside CI |
