@@ -388,14 +388,16 @@ def split_line(waves, cycles, vdd, address):
     if 4 not in chosen or 7 not in chosen:
         raise BlockError(f"row {row} is not read at codes 4 and 7")
     low, high = chosen[4], chosen[7]
-    wordline = first_crossing(waves, f"v(wl{row})", vdd / 2, low.wle, low.sae, 1, f"cycle {low.index} (row {row})")
+
+    # The wordline rises alike at every code, and only code 7 is sure to fire SAE after it.
+    wordline = first_crossing(waves, f"v(wl{row})", vdd / 2, high.wle, high.sae, 1, f"cycle {high.index} (row {row})")
     splits = [split_at_sae(waves, cycle) for cycle in (low, high)]
     delays = [(cycle.sae - cycle.wle) / NS for cycle in (low, high)]
     if not (splits[1] > splits[0] and delays[1] > delays[0]):
         raise BlockError(f"row {row}: the split at SAE is {splits[0]:.1f} mV at code 4 and {splits[1]:.1f} mV"
                          " at code 7, so it does not grow with the code")
     slope = (splits[1] - splits[0]) / (delays[1] - delays[0])
-    to_wordline = (wordline - low.wle) / NS
+    to_wordline = (wordline - high.wle) / NS
     return dict(wle_to_wordline_ns=to_wordline, bitline_slope_mv_per_ns=slope,
                 bitline_delay_ns=delays[0] - to_wordline - splits[0] / slope, mean_mv=sum(splits) / 2)
 

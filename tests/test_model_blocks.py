@@ -210,6 +210,13 @@ def test_swapped_trim_bits_show_in_the_weights(tmp_path):
     assert values["trim_weight2_ns"] == pytest.approx(0.045, abs=2e-4)
 
 
+def test_wordline_is_taken_where_code_4_fires_before_it(tmp_path, monkeypatch):
+    monkeypatch.setitem(WORDLINE, 14, 1.0)
+    monkeypatch.setitem(WORDLINE, 15, 1.0)
+    values = blocks.block_parameters(fixture_waves(tmp_path, weights=(0.190, 0.090, 0.010)))
+    assert values["wle_to_wordline_ns"] == pytest.approx(1.0, abs=2e-4)
+
+
 @pytest.mark.parametrize("slopes, row", [({15: 900.0, 14: 800.0}, 14), ({15: 600.0, 14: 800.0}, 15)])
 def test_the_row_with_the_smaller_splits_sets_the_line(tmp_path, slopes, row):
     values = blocks.block_parameters(fixture_waves(tmp_path, slope=slopes))
