@@ -9,6 +9,7 @@ CALIB_RTL   := rtl/calib_ctrl.sv
 CORNER      ?= tt
 
 .PHONY: all generated logic test test-python test-logic slice signoff check clean
+.PHONY: reset-test logic-bench flow flow-bench
 .PHONY: trim-sweep trim-sweep-all crossings calibrate-then-move slice-mismatch extract
 
 all: generated logic layout
@@ -44,6 +45,14 @@ $(LOGIC_BUILD)/calib_cosim.vvp: bench/calib_cosim.sv $(CALIB_RTL)
 	mkdir -p $(LOGIC_BUILD)
 	iverilog -g2012 -Wall -s calib_cosim -o $@ $^
 
+# reset test on the RTL and on the Yosys netlist, printing its two figures
+reset-test:
+	$(PYTHON) bench/logic.py reset --work $(LOGIC_BUILD)/reset
+
+# the controller through the stock sky130hd flow, into build/flow
+flow:
+	flow/run.sh
+
 # ---------------------------------------------------------------------------
 # tests
 # ---------------------------------------------------------------------------
@@ -62,6 +71,13 @@ test-logic: $(LOGIC_BUILD)/calib_ctrl_tb.vvp
 
 slice: all
 	signoff sim $(CONFIG) slice --corner $(CORNER)
+
+# the logic bench needs the model and its testbench in model/ and tb/
+logic-bench:
+	signoff sim $(CONFIG) logic --corner tt
+
+flow-bench:
+	signoff sim $(CONFIG) flow --corner tt
 
 # Each transistor bench holds about 2.5 GB in ngspice, so at most six run at once.
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)

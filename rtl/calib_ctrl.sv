@@ -53,33 +53,43 @@ module calib_ctrl #(
   // ---------------------------------------------------------------------------
 
   logic        key_edge;
+  logic        alternates;
   logic        last_key_edge;
   logic        last_phase;
   logic [30:0] alternation;
   logic        cen_sampled;
   logic        request;
 
-  assign key_edge = host_cen & ~host_wen & (host_a == KEY_HIGH || host_a == KEY_LOW);
+  assign key_edge   = host_cen & ~host_wen & (host_a == KEY_HIGH || host_a == KEY_LOW);
+  assign alternates = key_edge & last_key_edge & (host_a[0] ^ last_phase);
 
   // Each bit records one edge that alternates from the edge before it, so the
   // 31 bits cover 32 edges and a start from unknown values clears within them.
+  // The request is registered beside them, which keeps their 31-input AND out
+  // of the half cycle to the falling edge.
   always_ff @(posedge clk) begin
     last_key_edge <= key_edge;
     last_phase    <= host_a[0];
-    alternation   <= {alternation[29:0], key_edge & last_key_edge & (host_a[0] ^ last_phase)};
+    alternation   <= {alternation[29:0], alternates};
+    request       <= &{alternation[29:0], alternates};
     cen_sampled   <= host_cen;
   end
-
-  assign request = &alternation;
 
   // ---------------------------------------------------------------------------
   // sequence, falling edge
   // ---------------------------------------------------------------------------
 
+  // Keep the binary state code through synthesis. Re-encoded as one-hot, the
+  // netlist would hold states that no test of the RTL can start from.
+  (* fsm_encoding = "none" *)
   logic [4:0]       state;
   logic [4:0]       state_next;
   logic [2:0]       code;
   logic [2:0]       code_next;
+  logic [2:0]       code_pass;
+  logic [2:0]       code_fail;
+  logic [2:0]       trim_pass;
+  logic [2:0]       trim_fail;
   logic             p_passed;
   logic             probe_passed;
   logic             r_step;
@@ -126,18 +136,36 @@ module calib_ctrl #(
 
   // Search code, one bit decided per probe from the top. The bit under test
   // is probed as 0 with every lower bit 1, so three probes find the smallest
-  // passing code of 0 to 6 and leave 7 when none passes.
+  // passing code of 0 to 6 and leave 7 when none passes. The probe's result
+  // comes from the output latch late in the half cycle, so code and trim are
+  // formed for both outcomes ahead of it and the result only selects.
   always_comb begin
     case (state)
-      SET_R:     code_next = 3'b011;
-      PROBE_0_R: code_next = {~probe_passed, 2'b01};
-      PROBE_1_R: code_next = (code & 3'b100) | {1'b0, ~probe_passed, 1'b0};
-      PROBE_2_R: code_next = (code & 3'b110) | {2'b00, ~probe_passed};
-      default:   code_next = code;
+      SET_R:     {code_pass, code_fail} = {3'b011, 3'b011};
+      PROBE_0_R: {code_pass, code_fail} = {3'b001, 3'b101};
+      PROBE_1_R: {code_pass, code_fail} = {code & 3'b100, (code & 3'b100) | 3'b010};
+      PROBE_2_R: {code_pass, code_fail} = {code & 3'b110, (code & 3'b110) | 3'b001};
+      default:   {code_pass, code_fail} = {code, code};
     endcase
     if (request)
-      code_next = 3'b011;
+      {code_pass, code_fail} = {3'b011, 3'b011};
   end
+
+  assign code_next = probe_passed ? code_pass : code_fail;
+
+  // trim of the next cycle from the code of the next cycle
+  function automatic logic [2:0] next_trim(input logic [2:0] next_code, input logic probing,
+                                           input logic finishing);
+    if (probing)
+      return next_code;
+    else if (finishing && next_code != 3'd7)
+      return next_code + 3'd1;
+    else
+      return 3'd7;
+  endfunction
+
+  assign trim_pass = next_trim(code_pass, probe_step, state_next == DONE);
+  assign trim_fail = next_trim(code_fail, probe_step, state_next == DONE);
 
   // calibration access of the next cycle
   always_comb begin
@@ -179,12 +207,7 @@ module calib_ctrl #(
     margin_sign <= probe_step && r_step;
     ready       <= state_next == DONE;
 
-    if (probe_step)
-      trim <= code_next;
-    else if (state_next == DONE && code_next != 3'd7)
-      trim <= code_next + 3'd1;
-    else
-      trim <= 3'd7;
+    trim <= probe_passed ? trim_pass : trim_fail;
   end
 
   // ---------------------------------------------------------------------------

@@ -22,12 +22,26 @@ module array_behaviour #(
 
   logic [WIDTH-1:0] word [0:1023];
 
-  // smallest code at which a margin read is right, per margin sign
-  int               pass_code_zero = 3;
-  int               pass_code_one  = 3;
-  logic [WIDTH-1:0] fail_mask      = {WIDTH{1'b1}};
+  // smallest code at which a margin read is right, per bit and margin sign
+  int pass_code_zero [WIDTH];
+  int pass_code_one  [WIDTH];
 
   int unknown_inputs = 0;
+
+  task automatic set_pass_codes(input int zero, input int one);
+    for (int i = 0; i < WIDTH; i++) begin
+      pass_code_zero[i] = zero;
+      pass_code_one[i]  = one;
+    end
+  endtask
+
+  // A bit read under margin below its pass code comes out inverted.
+  function automatic logic [WIDTH-1:0] margin_read(input logic [WIDTH-1:0] stored);
+    logic [WIDTH-1:0] read;
+    for (int i = 0; i < WIDTH; i++)
+      read[i] = stored[i] ^ (trim < (margin_sign ? pass_code_one[i] : pass_code_zero[i]));
+    return read;
+  endfunction
 
   task automatic fill(input int seed);
     int state;
@@ -49,8 +63,8 @@ module array_behaviour #(
       end else if (!wen) begin
         word[a] = d;
         q_int <= #Q_DELAY d;
-      end else if (margin_en && trim < (margin_sign ? pass_code_one : pass_code_zero)) begin
-        q_int <= #Q_DELAY word[a] ^ fail_mask;
+      end else if (margin_en) begin
+        q_int <= #Q_DELAY margin_read(word[a]);
       end else begin
         q_int <= #Q_DELAY word[a];
       end

@@ -205,9 +205,18 @@ module calib_ctrl_tb;
     endcase
   endfunction
 
-  // set up macro A, calibrate it and check the result
-  task automatic calibrate_and_check(input string name, input int pass_zero, input int pass_one,
-                                     input word_t mask, input int seed);
+  // smallest code at which every bit of macro A reads right under both margins
+  function automatic int array_a_pass_code();
+    int code = 0;
+    for (int i = 0; i < WIDTH; i++) begin
+      code = (array_a.pass_code_zero[i] > code) ? array_a.pass_code_zero[i] : code;
+      code = (array_a.pass_code_one[i] > code) ? array_a.pass_code_one[i] : code;
+    end
+    return code;
+  endfunction
+
+  // calibrate macro A at the pass codes set beforehand and check the result
+  task automatic calibrate_and_check(input string name, input int seed);
     word_t p_before, r_before, w_before, q;
     logic  rdy;
     int    pass_code;
@@ -215,12 +224,9 @@ module calib_ctrl_tb;
     array_a.fill(seed);
     array_a.word[ADDR_P] = p_word(seed);
     array_a.word[ADDR_R] = ~p_word(seed);
-    array_a.pass_code_zero = pass_zero;
-    array_a.pass_code_one  = pass_one;
-    array_a.fail_mask      = mask;
     p_before  = array_a.word[ADDR_P];
     r_before  = array_a.word[ADDR_R];
-    pass_code = (pass_zero > pass_one) ? pass_zero : pass_one;
+    pass_code = array_a_pass_code();
 
     request();
     release_reset();
@@ -250,7 +256,6 @@ module calib_ctrl_tb;
       check({name, ": host write dropped"}, array_a.word[9] === w_before);
       check({name, ": ready still low"}, ready === 1'b0 && trim === 3'd7);
     end
-    array_a.fail_mask = {WIDTH{1'b1}};
   endtask
 
   // every register of the controller, random apart from the state encoding
@@ -275,6 +280,7 @@ module calib_ctrl_tb;
     $deposit(dut.last_key_edge, 1'($random(s)));
     $deposit(dut.last_phase,    1'($random(s)));
     $deposit(dut.alternation,   31'($random(s)));
+    $deposit(dut.request,       1'($random(s)));
     $deposit(dut.cen_sampled,   1'($random(s)));
   endtask
 
@@ -298,8 +304,7 @@ module calib_ctrl_tb;
     array_b.fill(2);
     array_a.word[ADDR_P] = 2'b01;
     array_a.word[ADDR_R] = 2'b10;
-    array_a.pass_code_zero = 3;
-    array_a.pass_code_one  = 3;
+    array_a.set_pass_codes(3, 3);
     host_wen = 1'b0;
     host_a   = KEY_HIGH;
     request(31, 1'b0);
@@ -319,18 +324,44 @@ module calib_ctrl_tb;
     check("unknown start: P and R restored", array_a.word[ADDR_P] === 2'b01 && array_a.word[ADDR_R] === 2'b10);
 
     // every pass code and the no-pass case
-    for (int code = 0; code <= 7; code++)
-      calibrate_and_check($sformatf("pass code %0d", code), code, code, {WIDTH{1'b1}}, 100 + code);
-    calibrate_and_check("zero side 2, one side 5", 2, 5, {WIDTH{1'b1}}, 201);
-    calibrate_and_check("zero side 6, one side 0", 6, 0, {WIDTH{1'b1}}, 202);
-    calibrate_and_check("one bit failing, code 4", 4, 4, 2'b10, 203);
-    calibrate_and_check("other bit failing, code 1", 1, 1, 2'b01, 204);
-    calibrate_and_check("one side never passes", 0, 7, {WIDTH{1'b1}}, 205);
-    calibrate_and_check("zero side never passes", 7, 0, {WIDTH{1'b1}}, 206);
+    for (int code = 0; code <= 7; code++) begin
+      array_a.set_pass_codes(code, code);
+      calibrate_and_check($sformatf("pass code %0d", code), 100 + code);
+    end
+    array_a.set_pass_codes(2, 5);
+    calibrate_and_check("zero side 2, one side 5", 201);
+    array_a.set_pass_codes(6, 0);
+    calibrate_and_check("zero side 6, one side 0", 202);
+    array_a.set_pass_codes(0, 7);
+    calibrate_and_check("one side never passes", 205);
+    array_a.set_pass_codes(7, 0);
+    calibrate_and_check("zero side never passes", 206);
+
+    // one bit late under both margins
+    array_a.set_pass_codes(0, 0);
+    array_a.pass_code_zero[1] = 4;
+    array_a.pass_code_one[1]  = 4;
+    calibrate_and_check("bit 1 at code 4, bit 0 at 0", 203);
+    array_a.set_pass_codes(0, 0);
+    array_a.pass_code_zero[0] = 1;
+    array_a.pass_code_one[0]  = 1;
+    calibrate_and_check("bit 0 at code 1, bit 1 at 0", 204);
+
+    // one bit late under one margin only, so that every bit of both decisions counts
+    for (int bit_index = 0; bit_index < WIDTH; bit_index++)
+      for (int sign = 0; sign < 2; sign++)
+        for (int code = 1; code <= 7; code += 2) begin
+          array_a.set_pass_codes(0, 0);
+          if (sign)
+            array_a.pass_code_one[bit_index] = code;
+          else
+            array_a.pass_code_zero[bit_index] = code;
+          calibrate_and_check($sformatf("bit %0d alone at code %0d against %0d", bit_index, code, sign),
+                              300 + 20 * bit_index + 10 * sign + code);
+        end
 
     // cycle count and access sequence at code 2
-    array_a.pass_code_zero = 2;
-    array_a.pass_code_one  = 2;
+    array_a.set_pass_codes(2, 2);
     array_a.word[ADDR_P] = 2'b10;
     array_a.word[ADDR_R] = 2'b01;
     request();
@@ -398,8 +429,7 @@ module calib_ctrl_tb;
     end
 
     // request given during calibration
-    array_a.pass_code_zero = 5;
-    array_a.pass_code_one  = 5;
+    array_a.set_pass_codes(5, 5);
     array_a.word[ADDR_P] = 2'b01;
     array_a.word[ADDR_R] = 2'b10;
     request();
@@ -413,8 +443,7 @@ module calib_ctrl_tb;
     accesses = slice_accesses;
     idle(10);
     check("armed: no access before release", slice_accesses == accesses && ready === 1'b0);
-    array_a.pass_code_zero = 1;
-    array_a.pass_code_one  = 1;
+    array_a.set_pass_codes(1, 1);
     release_reset();
     wait_ready(30);
     idle(1);
@@ -422,8 +451,7 @@ module calib_ctrl_tb;
     check("request in calibration: P and R intact", array_a.word[ADDR_P] === 2'b01 && array_a.word[ADDR_R] === 2'b10);
 
     // host pulses and writes during calibration
-    array_a.pass_code_zero = 4;
-    array_a.pass_code_one  = 4;
+    array_a.set_pass_codes(4, 4);
     w_before = array_a.word[40];
     request();
     release_reset();
@@ -442,8 +470,7 @@ module calib_ctrl_tb;
     check("host activity in calibration: ready within 16 cycles", ready_cycles() > 0.0 && ready_cycles() <= 16.0);
 
     // two macros on one bus, 40 consecutive writes to macro B
-    array_b.pass_code_zero = 6;
-    array_b.pass_code_one  = 6;
+    array_b.set_pass_codes(6, 6);
     request();
     release_reset(1'b0);
     wait_ready(30);
@@ -460,6 +487,7 @@ module calib_ctrl_tb;
     for (int i = 0; i < 16; i++)
       cycle(1'b1, 1'b0, 10'h2A0 + 10'(i), word_t'(i + 1), 1'b0);
     idle(1);
+    #1;
     check("shared bus: macro A kept ready and trim", ready === 1'b1 && ready_falls == falls && trim === 3'd5);
     check("shared bus: macro A words untouched", array_a.word[ADDR_P] === p_before && array_a.word[KEY_HIGH] === w_before);
     check("shared bus: macro B written", array_b.word[1016] === 2'd0 && array_b.word[1023] === 2'd3 &&
@@ -475,22 +503,27 @@ module calib_ctrl_tb;
     for (int i = 0; i < 40; i++)
       cycle(1'b1, 1'b0, 10'(i * 37), word_t'(i));
     idle(1);
+    #1;
     check("WEn low while deselected: no reset", ready === 1'b1 && ready_falls == falls && trim === 3'd5);
     read_word(ADDR_P, q, rdy);
     check("WEn low while deselected: read after", q === p_before && rdy === 1'b1);
 
-    // one edge short of a request, and a broken alternation
+    // One edge short of a request, and a broken alternation. Each check waits
+    // past the falling edge, where the controller takes the last request bit.
     request(31);
     idle(1);
+    #1;
     check("31 key edges: no reset", ready === 1'b1 && ready_falls == falls);
     request(31, 1'b0);
     request(31, 1'b0);
     idle(1);
+    #1;
     check("broken alternation: no reset", ready === 1'b1 && ready_falls == falls);
     request(16);
     cycle(1'b1, 1'b0, 10'h2AB, '0);
     request(16, 1'b0);
     idle(1);
+    #1;
     check("foreign address in a request: no reset", ready === 1'b1 && ready_falls == falls);
     request(32, 1'b0);
     idle(1);
@@ -506,8 +539,7 @@ module calib_ctrl_tb;
       int  seed;
       bit  terminal;
       seed = 1000 + 7 * encoding;
-      array_a.pass_code_zero = encoding % 8;
-      array_a.pass_code_one  = encoding % 8;
+      array_a.set_pass_codes(encoding % 8, encoding % 8);
       scramble(seed, 5'(encoding));
       idle(16);
       terminal = dut.state == dut.IDLE || dut.state == dut.ARMED || dut.state == dut.DONE;

@@ -125,14 +125,38 @@ array, and are kept in `doc/` where they have a note of their own.
 Every item that is not met or not built stands in `signoff/pending`, which `make check` prints at
 its end. Among them are the supply row, the trim range, the split after calibrate-then-move at ff
 and with mismatch seed 1 (both traded against the bitline swing, calibration read swing note),
-the model, the logic bench and reset test of the sign-off, and the controller through the stock
-flow.
+the model, and the logic bench, which runs the model's testbench beside the reset test and stops
+while the model's files are missing.
+
+### 3.3 Controller logic and flow
+
+The controller is checked in Icarus and taken through the stock OpenROAD flow for sky130hd at
+100 MHz, both at WIDTH 32. The reset test gives the reset request from unknown registers and from
+128 random register states, on the RTL and on a Yosys gate netlist, and counts every output bit
+that is unknown after the request. The flow figures are from the routed controller with its own
+OpenRCX extraction, timed with one library at a time and a 5% derate. The table below gives the
+figures of `make reset-test` and `signoff sim signoff/figtide.toml flow --corner tt` at the commit
+that recorded them.
+
+| Figure | Result | Limit |
+|---|---|---|
+| Unknown outputs after the request, RTL and netlist | 0 | 0 |
+| Failed checks of the reset test, RTL and netlist | 0 | 0, within the logic bench's failures |
+| DRC and antenna violations of the routed controller | 0 | 0 |
+| Setup / hold slack, ss_n40C_1v60 (ns) | 0.210 / 0.422 | at least 0 |
+| Setup / hold slack, ff_100C_1v95 (ns) | 1.854 / 0.147 | at least 0 |
+
+The setup limit at ss_n40C_1v60 lies on the half cycle from the rising-edge request register and
+from the output latch to the falling edge. The controller's outputs are timed against the slice
+registers' rising edge, half a cycle after the falling edge that launches them. The flow's own
+`make lvs` fails as installed and is not run, so the routed controller has no LVS.
 
 ## 4. Use
 
 The project needs the sign-off command `signoff` (it is installed on the machine image, read
-`signoff help`), ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Magic, the SKY130A PDK under
-`$PDK_ROOT`, and Debian's Python 3 with pytest from apt (`python3-pytest`). Only a last line of
+`signoff help`), ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Magic, Yosys with its built-in
+slang front end, OpenROAD, OpenSTA, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130A
+PDK under `$PDK_ROOT`, and Debian's Python 3 with pytest from apt (`python3-pytest`). Only a last line of
 `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failing item is
 listed in `signoff/pending`.
 
@@ -144,6 +168,16 @@ Run the tests, then the whole sign-off of both configurations, and print what is
 (the command that CI runs through `.ci/run`):
 
     make check
+
+The controller's runs write under `build/`. `signoff sim` exits non-zero when a row is missed, so
+the two bench targets fail on a missed row.
+
+| Target | Run |
+|---|---|
+| `make reset-test` | reset test on the RTL and the Yosys netlist, printing `unknown_outputs` and `failures` |
+| `make logic-bench` | the logic bench of the sign-off, which needs the model's testbench |
+| `make flow` | the controller through the stock flow (`build/flow/`, about 3 minutes on 2 cores) |
+| `make flow-bench` | the flow and its figures, as the sign-off runs them |
 
 Runs outside CI, each writing its results under `build/`:
 
@@ -161,9 +195,10 @@ Runs outside CI, each writing its results under `build/`:
 | Folder | Contents |
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit a block, `slice.spice` at the top, the generated array |
-| bench/ | ngspice decks of the benches and the controller's cosimulation wrapper |
+| bench/ | ngspice decks of the benches, the controller's cosimulation wrapper, the logic and flow bench scripts |
 | rtl/ | `calib_ctrl.sv`, the only logic |
-| tb/ | the controller's self-checking Icarus testbench |
+| tb/ | the controller's self-checking Icarus testbench and its reset test |
+| flow/ | the stock flow's configuration, SDC, run script and slack script of the controller |
 | layout/ | the Magic script that draws the array, its make fragment and picture script |
 | signoff/ | the configurations, the locked limits and `pending` |
 | scripts/ | generators of regular netlists and decks, measurement scripts and runs outside CI |
