@@ -124,7 +124,7 @@ module reset_tb;
   endtask
 
   // ---------------------------------------------------------------------------
-  // one start: request, release, calibration and two host accesses
+  // one start, from the request to two host accesses
   // ---------------------------------------------------------------------------
 
   task automatic reset_and_calibrate(input string name, input int seed, input int pass_code);

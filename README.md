@@ -143,12 +143,13 @@ that recorded them.
 | Unknown outputs after the request, RTL and netlist | 0 | 0 |
 | Failed checks of the reset test, RTL and netlist | 0 | 0, within the logic bench's failures |
 | DRC and antenna violations of the routed controller | 0 | 0 |
-| Setup / hold slack, ss_n40C_1v60 (ns) | 0.210 / 0.422 | at least 0 |
-| Setup / hold slack, ff_100C_1v95 (ns) | 1.854 / 0.147 | at least 0 |
+| Setup / hold slack, ss_n40C_1v60 (ns) | 0.2095 / 0.4219 | at least 0 |
+| Setup / hold slack, ff_100C_1v95 (ns) | 1.8537 / 0.1465 | at least 0 |
 
-The setup limit at ss_n40C_1v60 lies on the half cycle from the rising-edge request register and
-from the output latch to the falling edge. The controller's outputs are timed against the slice
-registers' rising edge, half a cycle after the falling edge that launches them. The flow's own
+The worst setup path at ss_n40C_1v60 runs from the output latch (q_int) to the P decision register
+in the half cycle before the falling edge, and the worst hold path at ff_100C_1v95 lies between
+two bits of the request key's shift register. The controller's outputs are timed against the slice registers'
+rising edge, half a cycle after the falling edge that launches them. The flow's own
 `make lvs` fails as installed and is not run, so the routed controller has no LVS.
 
 ## 4. Use
