@@ -11,6 +11,7 @@ MODEL_TT    := model/params/tt.txt
 CORNER      ?= tt
 
 .PHONY: all generated logic test test-python test-logic test-model slice signoff check clean
+.PHONY: reset-test logic-bench flow flow-bench
 .PHONY: trim-sweep trim-sweep-all crossings calibrate-then-move slice-mismatch slice-bridge extract access-curves
 .PHONY: plots plot-trim-sweep plot-access-curves
 
@@ -47,6 +48,14 @@ $(LOGIC_BUILD)/calib_cosim.vvp: bench/calib_cosim.sv $(CALIB_RTL)
 	mkdir -p $(LOGIC_BUILD)
 	iverilog -g2012 -Wall -s calib_cosim -o $@ $^
 
+# reset test on the RTL and on the Yosys netlist, printing its two figures
+reset-test:
+	$(PYTHON) bench/logic.py reset --work $(LOGIC_BUILD)/reset
+
+# the controller through the stock sky130hd flow, into build/flow
+flow:
+	flow/run.sh
+
 # ---------------------------------------------------------------------------
 # macro model
 # ---------------------------------------------------------------------------
@@ -80,6 +89,13 @@ test-model: $(LOGIC_BUILD)/figtide_tb.vvp
 
 slice: all
 	signoff sim $(CONFIG) slice --corner $(CORNER)
+
+# the logic bench needs the model and its testbench in model/ and tb/
+logic-bench:
+	signoff sim $(CONFIG) logic --corner tt
+
+flow-bench:
+	signoff sim $(CONFIG) flow --corner tt
 
 # Each transistor bench holds about 2.5 GB in ngspice, so at most six run at once.
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
