@@ -9,6 +9,10 @@ import pathlib
 import subprocess
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import gen_slice_bench as bench  # noqa: E402
+import slice_runs  # noqa: E402
+
 ROOT   = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/figtide.toml"
 
@@ -17,6 +21,30 @@ CROSSINGS = [
     ("ss_1v62_85c", "ss", ["--at", "temp=85"]),
     ("ff_1v62_85c", "ff", ["--at", "vdd=1.62"]),
 ]
+
+# signoff sim cannot move a corner's wires, so the slice at high R and C against
+# ff devices runs in plain ngspice with the extracted array
+WIRE_CROSSINGS = ["ff_rc_high"]
+SLICE_FIGURES  = ("trim_code", "split_mv", "errors", "access_ns", "ready_cycles", "bitline_swing_mv",
+                  "half_selected_min_v", "midrail_nodes")
+
+
+def wire_crossing(folder):
+    """The slice at ff with high wire R and C, as summary lines, and whether it failed."""
+    corner = slice_runs.corners()["ff"]._replace(name="ff_rc_high", res="high", cap="high")
+    try:
+        figures = slice_runs.run("slice", bench.slice_deck(), folder, corner)
+    except slice_runs.RunError as error:
+        return [f"  not run: {error}"], True
+    lines = [f"  {name} = {figures.get(name, 'not printed')}" for name in SLICE_FIGURES]
+    failed = False
+    for name in SLICE_FIGURES:
+        try:
+            float(figures.get(name, ""))
+        except ValueError:
+            failed = True
+    return lines, failed
+
 
 # The sense offset row has samples. Two are the fewest that signoff takes, and
 # they stand for the short run of that bench.
@@ -27,8 +55,8 @@ SAMPLES = "2"
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--benches", nargs="+", choices=BENCHES, default=BENCHES)
-    parser.add_argument("--crossings", nargs="+", choices=[name for name, _, _ in CROSSINGS],
-                        default=[name for name, _, _ in CROSSINGS])
+    names = [name for name, _, _ in CROSSINGS] + WIRE_CROSSINGS
+    parser.add_argument("--crossings", nargs="+", choices=names, default=names)
     parser.add_argument("--jobs", default="2", help="simulations at once")
     args = parser.parse_args(argv)
 
@@ -47,6 +75,11 @@ def main(argv):
         summary.append(f"{name}: signoff sim exit {result.returncode}")
         summary += [f"  {line}" for line in rows] or ["  no row was judged, see " + str(folder / f"{name}.log")]
         failed += result.returncode != 0 or not rows
+
+    if "ff_rc_high" in args.crossings:
+        lines, wrong = wire_crossing(folder / "ff_rc_high")
+        summary += ["ff_rc_high: slice in ngspice, ff devices at 1.98 V 85 C with high R and C"] + lines
+        failed += wrong
 
     text = "\n".join(summary) + "\n"
     (folder / "summary.txt").write_text(text)
