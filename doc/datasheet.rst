@@ -238,6 +238,14 @@ calibration-done flag, as the table below shows.
 WEn low while CEn is high is a deselected cycle. It is counted only as part of a reset request
 (section 5).
 
+The function table is checked on the real-number model of the full macro (section 7.6) by its
+self-checking Icarus testbench, with the parameters of the model bench at tt. It covers deselected
+cycles, reads, writes and write-through, Q and RDY gating by CEn and OEn, calibration up to RDY,
+words 1023 and 1015 restored, and a trim code of 0 forced into the model, at which reads must fail
+(32 of the 64 bits read wrong). The logic bench of the sign-off runs it with the reset test of
+section 5.4 and counts 0 failures (``signoff sim signoff/figtide.toml logic --corner tt`` at commit
+af65a74).
+
 4.3 Q and RDY gating
 --------------------
 
@@ -375,6 +383,14 @@ words, and prP and prR the probe reads.
 The slice measures RDY 15 cycles after the release at each of the five corners (section 7.2),
 and reads words 1023 and 1015 back after RDY with the data that they held before calibration.
 
+5.4 Reset test
+--------------
+
+The controller (WIDTH 32) is given the reset request and the release in Icarus from registers
+that start unknown, and from 128 random register states, both on the RTL and on its Yosys gate
+netlist, whose state register keeps the binary encoding of the RTL. Every output bit that is
+still unknown after the request is counted. The count is 0 in the logic bench run of section 4.2.
+
 6. Operating conditions
 =======================
 
@@ -440,9 +456,11 @@ second, so sf is fast NMOS with slow PMOS and fs is slow NMOS with fast PMOS.
 7.1 Source of the figures
 -------------------------
 
-The figures of sections 7.2 and 7.3 were made by ``make check`` (the whole ``signoff run`` of
-``signoff/figtide.toml`` and ``signoff/array.toml``) on the circuit of commit 78dac10, and
-recorded in commit a47dc9c. The simulator is ngspice with the SKY130A device models. The source
+The slice, sense and array figures of sections 7.2 and 7.3 were made by ``make check`` (the
+whole ``signoff run`` of ``signoff/figtide.toml`` and ``signoff/array.toml``) on the circuit of
+commit 78dac10, and recorded in commit a47dc9c. The model figures were made by
+``signoff sim signoff/figtide.toml model --corner C`` at each corner on the same circuit, at
+commit 7e6ac05. The simulator is ngspice with the SKY130A device models. The source
 column of each table names what was simulated, as listed below.
 
 .. list-table::
@@ -461,6 +479,10 @@ column of each table names what was simulated, as listed below.
    * - array
      - the drawn array's capacitance-only extraction alone
      - snm
+   * - model
+     - the real-number model of the macro with its parameters from block fixtures at the corner,
+       against one slice read at the model's code
+     - model
 
 The slice bench gives a reset request, calibrates, and reads words 1023 and 1015 back. It then
 writes a checkerboard to eight words, which take each row address bit both ways and use positions 0
@@ -532,6 +554,24 @@ judged, and no figure is given there.
      - 15
      - 15
      - at most 24
+     - met
+   * - Model access against the slice read at the model's code (%)
+     - model
+     - 0.57
+     - 0.00
+     - 0.91
+     - 0.83
+     - 0.04
+     - at most 10
+     - met
+   * - Model's bitline split at its calibrated code (mV)
+     - model
+     - 169.5
+     - 181.7
+     - 155.1
+     - 175.8
+     - 153.5
+     - at least 120 (own)
      - met
    * - Supply current over the pattern at 100 MHz (mA)
      - slice
@@ -676,7 +716,95 @@ or 6 at each corner (section 7.2).
 The design has no feedback amplifier and no self-biased block, so no stability or start-up figure
 applies. The trim delay is starved by devices switched from the rails, not by a bias generator.
 
-8. Runs outside CI
+7.6 Model of the macro
+----------------------
+
+The real-number SystemVerilog model of the full macro holds the controller at WIDTH 32, which
+calibrates it. The SAE delay after the wordline enable is a fixed part plus one weight for each
+trim bit. The split at SAE is the bitline slope times the time from the far-end wordline to SAE,
+and a margin read returns the expected bit only where the split beats the margin and the sense
+offset. The access time is the sum of the stages from CLK to the wordline enable, to SAE at the
+code, through the sense amplifier and latch, and through the Q gate and driver. The model bench
+takes these parameters at each corner from two fixtures built of the slice's schematic blocks and
+from the sense amplifier alone, and reads the slice once at the model's code. Its figures at each
+corner are listed in the table below (runs of section 7.1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Model's calibrated code
+     - 5
+     - 5
+     - 5
+     - 6
+     - 5
+   * - Model access (ns)
+     - 1.750
+     - 2.696
+     - 1.305
+     - 2.161
+     - 2.248
+   * - Slice read at the model's code, access (ns)
+     - 1.760
+     - 2.696
+     - 1.317
+     - 2.179
+     - 2.247
+   * - Slice read at the model's code, split (mV)
+     - 170.6
+     - 184.9
+     - 158.8
+     - 166.1
+     - 155.4
+
+The model calibrates to the code of the whole slice run at tt, ss, sf and fs, and one code lower
+at ff. The plot below gives the model's access at tt process against the Q load and the supply,
+with three slice reads (schematic blocks with the drawn array's extraction) as the transistor
+points. They agree within 0.6%. The plot was drawn by ``scripts/plots.py`` from the results of
+``make access-curves`` at commit 7e6ac05.
+
+.. figure:: access_curves.png
+   :alt: Model access against Q load and supply at tt, with three transistor points
+
+   Read access at tt process from the model (lines) and from the slice (circles), against the
+   Q load at each supply (left) and against the supply at each Q load (right).
+
+8. Controller implementation
+============================
+
+The controller (WIDTH 32) is taken through the stock OpenROAD flow for sky130hd at 100 MHz by
+``flow/run.sh``, with the ss_n40C_1v60 and ff_100C_1v95 libraries. Its outputs, launched at the
+falling edge, are timed against the slice registers' rising edge half a cycle later. Slack is
+taken on the routed design with its own extraction, one library at a time and a 5% derate. The
+figures of ``signoff sim signoff/figtide.toml flow --corner tt`` (commit 0f16246) are listed in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Limit
+   * - DRC and antenna violations of the routed controller
+     - 0
+     - 0
+   * - Setup / hold slack at ss_n40C_1v60 (ns)
+     - 0.2095 / 0.4219
+     - at least 0
+   * - Setup / hold slack at ff_100C_1v95 (ns)
+     - 1.8537 / 0.1465
+     - at least 0
+
+The flow's own ``make lvs`` fails as installed and is not run, so the routed controller has no
+LVS.
+
+9. Runs outside CI
 ==================
 
 The runs in this section were made outside CI on the circuit of commit 78dac10. Their figures
@@ -684,7 +812,7 @@ are read from the summaries that the runs write. The slice figures come from the
 with the drawn array's capacitance-only extraction, the margins from the sense amplifier
 schematic and the read static noise margin from the extracted array.
 
-8.1 Crossings
+9.1 Crossings
 -------------
 
 ``make crossings`` runs the slice and the short benches at two crossings of the specified ranges.
@@ -743,7 +871,7 @@ at both crossings.
 The crossing of high wire resistance and capacitance against fast devices is not among the
 recorded runs.
 
-8.2 Calibrate then move
+9.2 Calibrate then move
 -----------------------
 
 ``make calibrate-then-move`` calibrates the slice at one end of the supply range and then reads
@@ -845,7 +973,7 @@ process corner are listed in the table below, held to the split and access limit
 The ff case calibrated at 1.98 V misses the split row by 5.3 mV. The trade between this split and
 the bitline swing row is recorded in *Bitline swing over 400 mV in calibration reads*, section 5.
 
-8.3 Mismatch
+9.3 Mismatch
 ------------
 
 ``make slice-mismatch`` runs the whole slice at tt with five seeded mismatch samples. The
@@ -900,10 +1028,18 @@ results are listed in the table below.
 With seed 1 the cell of the worst column is weaker than the cells of words 1023 and 1015 that the
 probes read (*Bitline swing over 400 mV in calibration reads*, section 5).
 
-9. Open items
-=============
+9.4 Controller bridge delays
+----------------------------
+
+``make slice-bridge`` runs the whole slice at tt twice, with the controller's bridges at their
+usual delays (50 ps into the controller, 100 ps out of it and in the cosimulation) and with every
+bridge delay at 1 ns. Both runs calibrate to code 5 and give a split of 158.4 mV, an access of
+1.755 ns, RDY after 15 cycles and no read error.
+
+10. Open items
+==============
 
 The supply current, the trim range, the split after calibrate-then-move at ff and the split with
-mismatch seed 1 are not met, and the standby stretch row is missed. Each of the first four stands
-in ``signoff/pending`` with its figure, together with the parts of the sign-off that are not
-built yet.
+mismatch seed 1 are not met, and the standby stretch row is missed (18.3 uA at best in three
+recorded attempts, none kept, *Standby current above the stretch row*). Each stands in
+``signoff/pending`` with its figure.
