@@ -48,12 +48,12 @@ xwrite_n1        write_b    decode      write_s   vss sky130_fd_pr__nfet_01v8 w=
 xwrite_p0        write_b    wenable     vdd       vdd sky130_fd_pr__pfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1        $ ends the write quickly
 xwrite_p1        write_b    decode      vdd       vdd sky130_fd_pr__pfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1        $ ends the write quickly
 xwrite_drive_n   write_near write_b     vss       vss sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1        $ closes the write gates at pulse end
-xwrite_drive_p   write_near write_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=16    l=0.15  ad=4.64    as=4.64    pd=32.58  ps=32.58  nf=1        $ opens 64 write gates early in the cycle
+xwrite_drive_p   write_near write_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=24    l=0.15  ad=6.96    as=6.96    pd=48.58  ps=48.58  nf=1        $ opens 64 write gates of 4 um early in the cycle
 rwrite_wire      write_near write_far   sky130_fd_pr__res_generic_m2 w=0.56 l=640
 cwrite_near      write_near vss         {48f*cvpp_cor}
 cwrite_far       write_far  vss         {48f*cvpp_cor}
-xwrite_load_near vss        write_near  vss       vss sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   nf=1  m=30  $ write gates of 15 bits
-xwrite_load_far  vss        write_far   vss       vss sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   nf=1  m=30  $ write gates of 15 bits
+xwrite_load_near vss        write_near  vss       vss sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1  m=30  $ write gates of 15 bits
+xwrite_load_far  vss        write_far   vss       vss sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1  m=30  $ write gates of 15 bits
 
 .ends column_mux_select
 
@@ -64,8 +64,8 @@ xwrite_load_far  vss        write_far   vss       vss sky130_fd_pr__nfet_01v8 w=
 .subckt column_mux_pass bl blb read_far write_far sense_p sense_n bl_write blb_write vdd vss
 xread_bl         bl         read_far    sense_p   vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26   nf=1        $ passes a split near vdd, light select load
 xread_blb        blb        read_far    sense_n   vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26   nf=1        $ passes a split near vdd, light select load
-xwrite_bl        bl         write_far   bl_write  vss sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   nf=1        $ in series with the driver pull-down, light select load
-xwrite_blb       blb        write_far   blb_write vss sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   nf=1        $ in series with the driver pull-down, light select load
+xwrite_bl        bl         write_far   bl_write  vss sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1        $ in series with the driver pull-down, bitline low before the far wordline rises at high R and C
+xwrite_blb       blb        write_far   blb_write vss sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1        $ in series with the driver pull-down, bitline low before the far wordline rises at high R and C
 .ends column_mux_pass
 
 * ---------------------------------------------------------------------------
