@@ -97,8 +97,8 @@ logic-bench:
 flow-bench:
 	signoff sim $(CONFIG) flow --corner tt
 
-# Each transistor bench holds about 2.5 GB in ngspice, so at most seven run at once.
-JOBS ?= $(shell n=$$(nproc); [ $$n -gt 7 ] && n=7; echo $$n)
+# Each transistor bench holds about 2.5 GB in ngspice, so eight fill 23 GB.
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
 
 # every configuration in signoff/, each run whole; a failed one fails the target at the end
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

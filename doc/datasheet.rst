@@ -456,11 +456,9 @@ second, so sf is fast NMOS with slow PMOS and fs is slow NMOS with fast PMOS.
 7.1 Source of the figures
 -------------------------
 
-The slice, sense and array figures of sections 7.2 and 7.3 were made by ``make check`` (the
-whole ``signoff run`` of ``signoff/figtide.toml`` and ``signoff/array.toml``) on the circuit of
-commit 78dac10, and recorded in commit a47dc9c. The model figures were made by
-``signoff sim signoff/figtide.toml model --corner C`` at each corner on the same circuit, at
-commit 7e6ac05. The simulator is ngspice with the SKY130A device models. The source
+The figures of sections 7.2, 7.3 and 7.6 were made by ``make check`` (the whole ``signoff
+run`` of ``signoff/figtide.toml`` and ``signoff/array.toml``) on the circuit of commit 7c2bbe7,
+run at commit b594740. The simulator is ngspice with the SKY130A device models. The source
 column of each table names what was simulated, as listed below.
 
 .. list-table::
@@ -521,11 +519,11 @@ judged, and no figure is given there.
      - met, stretch met
    * - Bitline split at SAE, worst column (mV)
      - slice
-     - 158.4
-     - 172.2
-     - 193.2
-     - 154.4
-     - 147.3
+     - 156.9
+     - 171.7
+     - 191.4
+     - 153.2
+     - 145.7
      - at least 120
      - met
    * - Read errors, checkerboard and inverse (bits)
@@ -557,25 +555,25 @@ judged, and no figure is given there.
      - met
    * - Model access against the slice read at the model's code (%)
      - model
-     - 0.57
-     - 0.00
+     - 0.74
+     - 0.45
      - 0.91
      - 0.83
-     - 0.04
+     - 0.09
      - at most 10
      - met
    * - Model's bitline split at its calibrated code (mV)
      - model
-     - 169.5
-     - 181.7
-     - 155.1
-     - 175.8
-     - 153.5
+     - 167.6
+     - 170.9
+     - 153.6
+     - 174.2
+     - 151.9
      - at least 120 (own)
      - met
    * - Supply current over the pattern at 100 MHz (mA)
      - slice
-     - 0.701
+     - 0.720
      -
      -
      -
@@ -586,7 +584,7 @@ judged, and no figure is given there.
      - slice
      -
      -
-     - 45.4
+     - 48.0
      -
      -
      - stretch, at most 5 at ff
@@ -611,11 +609,11 @@ judged, and no figure is given there.
      - met
    * - Write flip after wordline rise (ns)
      - slice
-     - 0.268
-     - 0.383
-     - 0.198
-     - 0.273
-     - 0.419
+     - 0.223
+     - 0.329
+     - 0.160
+     - 0.224
+     - 0.338
      - at most 1.0
      - met
 
@@ -654,20 +652,20 @@ with the margin on.
      - met
    * - Largest bitline swing in a read (mV)
      - slice
-     - 344.9
-     - 341.0
-     - 373.8
-     - 290.8
-     - 290.7
+     - 342.1
+     - 338.2
+     - 370.6
+     - 288.6
+     - 287.9
      - at most 400
      - met
    * - Lowest half-selected bitline in a write (V)
      - slice
-     - 1.483
-     - 1.328
-     - 1.588
-     - 1.311
-     - 1.355
+     - 1.480
+     - 1.325
+     - 1.592
+     - 1.309
+     - 1.365
      - at least 1.2
      - met
 
@@ -677,7 +675,8 @@ with the margin on.
 The plot below gives the bitline split at SAE for each trim code at each corner, with the margin
 off. Each code reads word 1023 (ones) and word 1015 (zeros) at position 7, and the smaller of the
 four splits is plotted. Crosses mark codes at which the reads gave wrong bits. The figures come
-from ``make trim-sweep-all`` on the circuit of commit 78dac10 (the slice with the drawn array's
+from ``make trim-sweep-all`` on the circuit of commit 78dac10, before the write pass gates were
+widened (the slice with the drawn array's
 capacitance-only extraction), whose table is in *Trim sweep at every corner*, section 1. The plot
 is drawn by ``scripts/plots.py`` (``make plots``) from the summaries of that run.
 
@@ -745,11 +744,11 @@ corner are listed in the table below (runs of section 7.1).
      - 6
      - 5
    * - Model access (ns)
-     - 1.750
-     - 2.696
+     - 1.747
+     - 2.684
      - 1.305
      - 2.161
-     - 2.248
+     - 2.245
    * - Slice read at the model's code, access (ns)
      - 1.760
      - 2.696
@@ -757,17 +756,18 @@ corner are listed in the table below (runs of section 7.1).
      - 2.179
      - 2.247
    * - Slice read at the model's code, split (mV)
-     - 170.6
-     - 184.9
-     - 158.8
-     - 166.1
-     - 155.4
+     - 168.9
+     - 182.9
+     - 157.3
+     - 164.5
+     - 150.9
 
 The model calibrates to the code of the whole slice run at tt, ss, sf and fs, and one code lower
 at ff. The plot below gives the model's access at tt process against the Q load and the supply,
 with three slice reads (schematic blocks with the drawn array's extraction) as the transistor
 points. They agree within 0.6%. The plot was drawn by ``scripts/plots.py`` from the results of
-``make access-curves`` at commit 7e6ac05.
+``make access-curves`` at commit 7e6ac05, on the circuit before the write pass gates were
+widened.
 
 .. figure:: access_curves.png
    :alt: Model access against Q load and supply at tt, with three transistor points
@@ -807,8 +807,11 @@ LVS.
 9. Runs outside CI
 ==================
 
-The runs in this section were made outside CI on the circuit of commit 78dac10. Their figures
-are read from the summaries that the runs write. The slice figures come from the schematic blocks
+The runs in this section were made outside CI on the circuit of commit 78dac10, before the
+write pass gates were widened, except the third crossing of section 9.1. That change cost 1.6 to
+4.5 mV of split in reads of words 1023 and 1015 at the calibrated codes (*Writes lost at ff
+devices with high wire resistance and cap*, section 4), and the runs were not repeated. Their
+figures are read from the summaries that the runs write. The slice figures come from the schematic blocks
 with the drawn array's capacitance-only extraction, the margins from the sense amplifier
 schematic and the read static noise margin from the extracted array.
 
@@ -868,8 +871,12 @@ at both crossings.
      - 1.288
      - at least 1.2
 
-The crossing of high wire resistance and capacitance against fast devices is not among the
-recorded runs.
+The third crossing, ff devices at 1.98 V and 85 C with high wire resistance and capacitance, is
+run by the same target on the whole slice in plain ngspice, because the sign-off command cannot
+move a corner's wires. After the write pass gates were widened (*Writes lost at ff devices with
+high wire resistance and cap*), it calibrated at code 7 with RDY after 15 cycles and read no bit
+wrong, with an access of 1.474 ns, a split of 171.5 mV, a largest bitline swing of 347.7 mV and
+a lowest half-selected bitline of 1.737 V. The two crossings above were run before that change.
 
 9.2 Calibrate then move
 -----------------------

@@ -83,8 +83,9 @@ ahead of the drivers above.
 ====================
 
 The table was measured at commit 93625f6, before the wordline end was resized to meet the
-bitline swing row. The slice now draws 0.701 mA at tt (array 0.065, decoder 0.218, timing 0.273,
-column 0.096, registers and outputs 0.043, controller buffers 0.006 mA; README results table)
+bitline swing row and before the write pass gates were widened. The slice now draws 0.720 mA at
+tt (array 0.065, decoder 0.218, timing 0.273, column 0.115, registers and outputs 0.043,
+controller buffers 0.006 mA; README results table)
 against 0.6 mA, and against a goal of 0.55 mA; the line-by-line split has not been measured
 again. The lines that
 cross the full macro width (pre_b, pd_enable, wl_enable_b, write_pulse, the wordlines and the

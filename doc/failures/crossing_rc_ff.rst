@@ -94,7 +94,7 @@ wordline and its timer are unchanged.
 
 The write bench (``signoff sim signoff/figtide.toml write --corner C``) gave the flips below
 after the change, with no read-back error and no storage node between 20% and 80% of VDD at
-any corner. The flips before are the sign-off results (Figtide overview, section 3). At the
+any corner. The flips before are the sign-off results (*Figtide*, section 3). At the
 crossing, signoff cannot move the wires, so the same bench ran in plain ngspice. The
 half-selected level is from the scratch write deck with its bitlines saved, which gave 1.327 V
 at sf before the change and was not run before it at the other corners.
@@ -132,9 +132,10 @@ calibrated at code 7 with RDY after 15 cycles and read no bit wrong. It gave an 
 1.474 ns, a split of 171.5 mV, a largest bitline swing of 347.7 mV, a lowest half-selected
 bitline of 1.737 V and no storage node at mid-rail.
 
-The whole slice was not run at the five sign-off corners after the change, so its figures there,
-the supply current among them, wait for the next sign-off run. The larger write select driver
-and gates add charge to every write. The standby bench at ff
-(``signoff sim signoff/figtide.toml standby --corner ff``) gave 47.984 uA against 45.4 uA before
-the change, from the off current of the wider driver PMOS, on a stretch row that was already not
-met.
+The ``make check`` run at commit b594740 ran the whole slice at the five sign-off corners after
+the change. Every row that held before still holds. The split of the worst column is 156.9,
+171.7, 191.4, 153.2 and 145.7 mV at tt, ss, ff, sf and fs, the lowest half-selected bitline 1.309 V
+at sf, and the write flip at most 0.338 ns (fs). The larger write select driver and gates add
+charge to every write, so the supply current at tt rose from 0.701 to 0.720 mA, on a row that was
+already not met. The standby bench at ff gave 47.984 uA against 45.4 uA before the change, from
+the off current of the wider driver PMOS, on a stretch row that was also not met.

@@ -80,3 +80,10 @@ that crosses the macro and a clock gate whose switched load stays under about 25
 in split and access that the calibrated margin does not leave room for. None of the attempts
 was kept, because each costs split or access and none meets the row. The stretch row stays
 printed with 45.4 uA.
+
+5. After the write pass gates were widened
+==========================================
+
+The wider write select drivers of the fix in *Writes lost at ff devices with high wire
+resistance and cap* raise the standby figure to 48.0 uA at ff (``make check`` at commit
+b594740). The attempts above were made before that change and were not repeated.

@@ -67,3 +67,12 @@ group fell from 0.072 to 0.065 mA, the shorter read tail saving more than the lo
 wordline costs. The row
 stays pending with this figure. The line-by-line table of the supply budget note was measured
 before this change.
+
+6. After the write pass gates were widened
+==========================================
+
+The write pass gates, their lumped loads and the write select drivers were widened so that
+writes hold at ff devices with high wire R and C (*Writes lost at ff devices with high wire
+resistance and cap*). The ``make check`` run at commit b594740 gives 0.720 mA at tt, with the
+column group at 0.115 mA against 0.096 before and every other group unchanged. The row stays
+pending with this figure.

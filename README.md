@@ -2,7 +2,7 @@
 
 Figtide is a 1024 x 32 synchronous single-port SRAM macro for SKY130 at 1.8 V, made for the
 instruction and data memory of a small RISC-V processor. The specification asks for a read access
-from CLK to Q of 2.5 ns at typical; the slice measures 1.75 ns (section 3). The macro times its
+from CLK to Q of 2.5 ns at typical; the slice measures 1.755 ns (section 3). The macro times its
 own sense-enable. A replica bitline, started by the wordline enable, fires the sense amplifiers
 through an NMOS-starved delay with 3 trim bits. After a reset request a calibration controller
 searches for the shortest trim code at which every sense amplifier reads correctly while a
@@ -73,28 +73,28 @@ cycle keeps the trim code and the flag.
 
 Every figure below is from the slice on transistors: the schematic blocks with the drawn array's
 capacitance-only extraction, simulated in ngspice with the SKY130A device models, by `make check`
-(the whole `signoff run` of `signoff/figtide.toml` and `signoff/array.toml`) at the commit that
-recorded these results. Limits are the specification's, and the project's own rows are marked.
-The datasheet, section 7, gives these figures with the source of each and the trim sweep plot,
-and its section 8 the runs outside CI in full.
+(the whole `signoff run` of `signoff/figtide.toml` and `signoff/array.toml`) on the circuit of
+commit 7c2bbe7, run at commit b594740. Limits are the specification's, and the project's own
+rows are marked. The datasheet, section 7, gives these figures with the source of each and the
+trim sweep plot, and its section 9 the runs outside CI in full.
 
 | Figure | tt | ss | ff | sf | fs | Limit |
 |---|---|---|---|---|---|---|
 | Read access CLK to Q (ns) | 1.755 | 2.703 | 1.356 | 2.166 | 2.245 | 2.5 at tt (stretch 2.0), 4.0 |
-| Bitline split at SAE, worst column (mV) | 158.4 | 172.2 | 193.2 | 154.4 | 147.3 | at least 120 |
+| Bitline split at SAE, worst column (mV) | 156.9 | 171.7 | 191.4 | 153.2 | 145.7 | at least 120 |
 | Read errors, checkerboard and inverse (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
 | RDY after reset release (cycles) | 15 | 15 | 15 | 15 | 15 | at most 24 |
-| Supply current over the pattern (mA) | 0.701 | | | | | at most 0.6 at tt, **not met** |
-| Write flip after wordline rise (ns) | 0.268 | 0.383 | 0.198 | 0.273 | 0.419 | at most 1.0 |
+| Supply current over the pattern (mA) | 0.720 | | | | | at most 0.6 at tt, **not met** |
+| Write flip after wordline rise (ns) | 0.223 | 0.329 | 0.160 | 0.224 | 0.338 | at most 1.0 |
 | Read static noise margin, extracted array (mV) | 416.5 | 418.8 | 384.7 | 310.9 | 426.0 | at least 120 |
 | Sense offset, 3 sigma of 30 seeded samples (mV) | -34.3 / +33.1 | | | | | -60 to 60 |
-| Standby, CEn high, clock running (uA) | | | 45.4 | | | stretch 5 at ff, **not met** |
+| Standby, CEn high, clock running (uA) | | | 48.0 | | | stretch 5 at ff, **not met** |
 | Calibrated trim code (own row) | 5 | 5 | 6 | 6 | 5 | at least 2 |
 | Margin expecting 1 / 0, sense bench (mV, own rows) | 99.2 / -99.2 | 97.9 / -97.9 | 100.7 / -96.1 | 91.8 / -90.2 | 93.3 / -91.7 | 75 to 105 |
-| Largest bitline swing in a read (mV, own row) | 344.9 | 341.0 | 373.8 | 290.8 | 290.7 | at most 400 |
-| Lowest half-selected bitline in a write (V, own row) | 1.483 | 1.328 | 1.588 | 1.311 | 1.355 | at least 1.2 |
+| Largest bitline swing in a read (mV, own row) | 342.1 | 338.2 | 370.6 | 288.6 | 287.9 | at most 400 |
+| Lowest half-selected bitline in a write (V, own row) | 1.480 | 1.325 | 1.592 | 1.309 | 1.365 | at least 1.2 |
 | write_pulse in reads / SAE in writes (% of VDD, own rows) | 0.1 / 0.0 | 0.1 / 0.0 | 0.1 / 0.0 | 0.1 / 0.0 | 0.1 / 0.0 | at most 10 |
-| Slice CPU time in the `make check` run, machine shared (s) | 775 | 814 | 730 | 697 | 712 | 720 at tt, 1200 |
+| Slice CPU time in the `make check` run, seven runs at once (s) | 796 | 817 | 712 | 717 | 744 | 720 at tt, 1200 |
 
 Access and split are also held separately over reads after reads and after writes (own rows,
 all met; access after a write is the larger by at most 11 ps, except at sf, where access after
@@ -102,22 +102,29 @@ a read is the larger by 9 ps). Every storage
 node of the slice, write, standby and sense benches starts and ends outside 20% to 80% of VDD.
 The array configuration (`signoff/array.toml`) signs off with SIGNOFF PASS: zero DRC errors in
 KLayout and Magic, LVS match, capacitance-only extraction, read SNM as above, and its planted
-layout fault caught by LVS. The planted sense input width fault is caught by the offset row.
+layout fault caught by LVS. The planted faults of `signoff/figtide.toml` are caught: the sense
+input width fault by the offset row (120.3 mV at 3 sigma), the reversed trim bus by the model's
+split row (38.8 to 56.6 mV at the five corners), and an RDY flag that is never cleared by the
+reset test (48 unknown outputs).
 
 The supply current splits by block group at tt as array 0.065, decoder 0.218, timing 0.273,
-mux, write and sense 0.096, registers and pins 0.043 and controller output buffers 0.006 mA.
+mux, write and sense 0.115, registers and pins 0.043 and controller output buffers 0.006 mA.
 The line-by-line split of the supply budget note was measured at commit 93625f6 (0.677 mA),
-before the wordline end was resized to meet the bitline swing row, which cost 24 uA (supply
-note). The slice's CPU time is the sum of its three phases (reset request, calibration up to
-RDY, pattern). In the `make check` run above, made while the runs outside CI shared the eight
-cores, they took 173, 158 and 443 s at tt, 775 s in all, over the 720 s target; with seven runs at
-once and nothing else (`signoff sim` at each corner, same circuit) the tt slice took 697 s. The
-CPU time depends on the load.
+before the wordline end was resized to meet the bitline swing row, which cost 24 uA, and before
+the write pass gates were widened for the crossing of ff devices with high wire R and C, which
+cost 19 uA (supply note, crossing note). The slice's CPU time is the sum of its three phases
+(reset request, calibration up to RDY, pattern). In the `make check` run above, with seven runs
+at once, they took 208, 151 and 438 s at tt, 796 s in all, over the 720 s target. The circuit
+before the write fix took 697 s at tt with seven runs at once and nothing else. The CPU time
+depends on the load.
 
 ### 3.1 Runs outside CI
 
-The runs below were made outside CI on the same circuit, each on the slice with the extracted
-array, and are kept in `doc/` where they have a note of their own.
+The runs below were made outside CI, each on the slice with the extracted array, and are kept
+in `doc/` where they have a note of their own. All but the crossing of ff devices with high wire
+R and C were made on the circuit of commit 78dac10, before the write pass gates were widened.
+That change cost 1.6 to 4.5 mV of split in reads of words 1023 and 1015 at the calibrated codes
+(crossing note), and those runs were not repeated.
 
 | Run | Result |
 |---|---|
@@ -126,6 +133,7 @@ array, and are kept in `doc/` where they have a note of their own.
 | `make slice-mismatch` | the slice at tt with mismatch seeds 1 to 5: codes 5, 5, 5, 6, 6, splits 101.6, 145.7, 152.0, 152.2, 143.2 mV, no error, access at most 1.80 ns; seed 1 is under 120 mV, **not met** |
 | `make slice-bridge` | the slice at tt with the controller's bridge delays at 1 ns instead of 50 and 100 ps: code 5, split 158.4 mV, access 1.755 ns, no error, RDY after 15 cycles, the same as with the usual delays |
 | `make crossings` | the slice and the short benches at ss 1.62 V 85 C and ff 1.62 V 85 C: access 2.720 and 1.804 ns, split 161.6 and 143.5 mV, no error, codes 5 and 6, read SNM 403.7 and 348.5 mV, margins 103.8 / -102.3 and 82.7 / -81.2 mV, bitline swing 316.2 and 291.9 mV; every row that holds at every corner is met at both |
+| `make crossings` (ff_rc_high) | the slice in plain ngspice at ff devices, 1.98 V, 85 C with high wire R and C: code 7, RDY after 15 cycles, no error, access 1.474 ns, split 171.5 mV, bitline swing 347.7 mV, lowest half-selected bitline 1.737 V; before the write pass gates were widened, writes were lost there (crossing note) |
 
 ### 3.2 Not met or not built
 
@@ -149,18 +157,18 @@ from two fixtures built of the slice's schematic blocks, one from CLK to Q with 
 by sources and one of a drawn column's cells and loads, and from the sense amplifier alone. It
 writes them to a file, calibrates the model in Icarus, and then reads the slice, with the drawn
 array's extraction, once at the model's code. The files of the five corners are kept in
-`model/params/`. The table below gives the runs `signoff sim signoff/figtide.toml model --corner C`
-at commit 7e6ac05, each corner by itself.
+`model/params/`, taken from the `make check` run of section 3. The table below gives the figures
+of that run.
 
 | Figure | tt | ss | ff | sf | fs | Limit |
 |---|---|---|---|---|---|---|
 | Model's calibrated code | 5 | 5 | 5 | 6 | 5 | |
-| Model's split at its code (mV, own row) | 169.5 | 181.7 | 155.1 | 175.8 | 153.5 | at least 120 |
-| Model access (ns) | 1.750 | 2.696 | 1.305 | 2.161 | 2.248 | |
+| Model's split at its code (mV, own row) | 167.6 | 170.9 | 153.6 | 174.2 | 151.9 | at least 120 |
+| Model access (ns) | 1.747 | 2.684 | 1.305 | 2.161 | 2.245 | |
 | Slice read at the model's code, access (ns) | 1.760 | 2.696 | 1.317 | 2.179 | 2.247 | |
-| Slice read at the model's code, split (mV) | 170.6 | 184.9 | 158.8 | 166.1 | 155.4 | |
-| Model access error against the slice (%) | 0.57 | 0.00 | 0.91 | 0.83 | 0.04 | at most 10 |
-| Model bench CPU time (s) | 174 | 171 | 169 | 162 | 163 | |
+| Slice read at the model's code, split (mV) | 168.9 | 182.9 | 157.3 | 164.5 | 150.9 | |
+| Model access error against the slice (%) | 0.74 | 0.45 | 0.91 | 0.83 | 0.09 | at most 10 |
+| Model bench CPU time, seven runs at once (s) | 211 | 219 | 191 | 194 | 196 | |
 
 The model calibrates to the code of the slice run of section 3 at tt, ss, sf and fs, and one code
 lower at ff (5 against 6). Its testbench (`tb/figtide_tb.sv`, run by `make test-model` with the tt
@@ -227,7 +235,7 @@ Runs outside CI, each writing its results under `build/`:
 | `make layout` | draw the array in Magic (`build/layout/bitcell_array.gds`) |
 | `make extract` | extract the drawn array for the runs below (`build/extracted/`) |
 | `make trim-sweep CORNER=tt` | split and access at each trim code, one corner or `trim-sweep-all` |
-| `make crossings` | the slice and short benches at ss 1.62 V 85 C and ff 1.62 V 85 C |
+| `make crossings` | the slice and short benches at ss 1.62 V 85 C and ff 1.62 V 85 C, and the slice at ff devices with high wire R and C |
 | `make calibrate-then-move` | calibration at one supply and temperature extreme, reads at the other |
 | `make slice-mismatch` | the slice at tt over five seeded mismatch samples |
 | `make slice-bridge` | the slice at tt with the usual and with 1 ns controller bridge delays |
