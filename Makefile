@@ -97,7 +97,7 @@ logic-bench:
 flow-bench:
 	signoff sim $(CONFIG) flow --corner tt
 
-# Each transistor bench holds about 2.5 GB in ngspice, so eight fill 23 GB.
+# Each transistor bench holds about 2.5 GB in ngspice, so eight fit in 23 GB.
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
 
 # every configuration in signoff/, each run whole; a failed one fails the target at the end
