@@ -23,13 +23,13 @@ include layout/layout.mk
 # generated netlists and decks, committed beside their scripts
 # ---------------------------------------------------------------------------
 
-generated: circuit/bitcell_array.spice bench/slice.spice bench/write.spice bench/standby.spice
+generated: circuit/bitcell_array.spice bench/slice.spice bench/write.spice bench/standby.spice bench/snm.spice
 
 # Always typed out again, so a build never runs on a stale copy.
 circuit/bitcell_array.spice: scripts/gen_bitcell_array.py FORCE
 	$(PYTHON) $<
 
-bench/slice.spice bench/write.spice bench/standby.spice: scripts/gen_slice_bench.py FORCE
+bench/slice.spice bench/write.spice bench/standby.spice bench/snm.spice: scripts/gen_slice_bench.py FORCE
 	$(PYTHON) $< $(basename $(notdir $@)) $@
 
 FORCE:

@@ -68,8 +68,9 @@ run that covers it. Where the covering part is not built yet, the pending row of
        calibration data.
      - The slice, write and standby benches print ``midrail_nodes``, the storage nodes between
        20% and 80% of VDD at the start and end of the window, held to zero by the project's own
-       rows, and the sense bench by the own row ``sense_storage``. The SNM bench does not
-       check yet (pending ``snm_storage``).
+       rows, and the sense bench by the own row ``sense_storage``. The SNM bench starts every
+       other cell from the slice background and counts those at mid-rail at its operating point
+       (own row ``snm_storage``).
    * - R7
      - The slow read-current floor was taken cold, where NMOS is faster than hot.
      - moderate

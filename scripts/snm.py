@@ -14,6 +14,9 @@ import sys
 FILES = (("snm_q.txt", 0), ("snm_qb.txt", 1))
 HEADER_ENDS = ("q)", "qb)")
 
+# storage nodes of every cell but the measured one
+STORAGE_NODES = 510
+
 # Where the curves meet at a stable point, sweep noise leaves slivers of lobe
 # well under this size, so a smaller margin means the cell is not bistable.
 NOISE_V = 1e-3
@@ -86,13 +89,35 @@ def lobes(forced_q, forced_qb):
     return runs[upper][1] / math.sqrt(2), runs[lower][1] / math.sqrt(2)
 
 
+def midrail_nodes(path, expected):
+    """Storage nodes of the other cells between 20% and 80% of VDD at the last saved point."""
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise CurveError(f"cannot read {path}: {error}") from None
+    if len(lines) < 2 or any(len(line) != len(lines[0]) for line in lines[1:]):
+        raise CurveError(f"{path.name} is not a header line over lines of values of its width")
+    try:
+        values = dict(zip(lines[0][1:], map(float, lines[-1][1:])))
+    except ValueError:
+        raise CurveError(f"{path.name} holds a value that is not a number") from None
+    supply = values.pop("v(vdd)", None)
+    if supply is None or not 0.5 < supply < 5.0:
+        raise CurveError(f"{path.name} gives no supply level v(vdd)")
+    if len(values) != expected:
+        raise CurveError(f"{path.name} holds {len(values)} storage nodes, not {expected}")
+    return sum(0.2 * supply < value < 0.8 * supply for value in values.values())
+
+
 def main(arguments):
     folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise CurveError("give the run folder as an argument or in SIGNOFF_DIR")
     curves = [read_curve(pathlib.Path(folder, name), swept) for name, swept in FILES]
     upper, lower = lobes(*curves)
+    midrail = midrail_nodes(pathlib.Path(folder, "storage.txt"), STORAGE_NODES)
     print(f"read_snm_mv = {1e3 * min(upper, lower):.1f}")
+    print(f"midrail_nodes = {midrail}")
 
 
 if __name__ == "__main__":

@@ -12,6 +12,7 @@ import pytest
 
 SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "scripts" / "snm.py"
 sys.path.insert(0, str(SCRIPT.parent))
+import gen_slice_bench  # noqa: E402
 import snm  # noqa: E402
 
 VDD = 1.8
@@ -43,12 +44,23 @@ def corners(points):
 
 
 def write(folder, first, second, lines=None):
-    """first gives qb from q, second gives q from qb."""
+    """first gives qb from q, second gives q from qb; the other cells sit at the rails."""
     rows = {"snm_q.txt": [(x, x, first(x)) for x in SWEEP], "snm_qb.txt": [(x, second(x), x) for x in SWEEP]}
     for name, points in rows.items():
         text = HEADER + "".join(f" {a:.6e} {b:.6e} {c:.6e}\n" for a, b, c in points)
         (folder / name).write_text(lines(name, text) if lines else text)
+    write_storage(folder)
     return folder
+
+
+def write_storage(folder, levels=None, supply=VDD, names=None):
+    """storage.txt as the deck writes it: a scale, v(vdd) and the nodes, here at one point."""
+    names = names or gen_slice_bench.snm_storage_nodes()
+    levels = levels or [VDD * (index % 2) for index in range(len(names))]
+    header = ["vdd", "v(vdd)"] + [f"v({name})" for name in names]
+    values = [supply, supply] + list(levels)
+    (folder / "storage.txt").write_text(" ".join(header) + "\n" + " ".join(f"{value:.8e}" for value in values) + "\n")
+    return folder / "storage.txt"
 
 
 def run(folder, environment=None):
@@ -75,7 +87,7 @@ def test_unequal_lobes_pick_the_smaller(tmp_path):
     assert (upper, lower) == (pytest.approx(0.5, abs=2e-3), pytest.approx(0.8, abs=2e-3))
     done = run(folder)
     assert done.returncode == 0
-    assert float(done.stdout.split("=")[1]) == pytest.approx(500, abs=2)
+    assert float(done.stdout.splitlines()[0].split("=")[1]) == pytest.approx(500, abs=2)
 
 
 def test_unequal_lobes_in_the_other_order(tmp_path):
@@ -83,7 +95,7 @@ def test_unequal_lobes_in_the_other_order(tmp_path):
     folder = write(tmp_path, step(0.9, 0.2), step(0.7, 0.1))
     upper, lower = snm.lobes(*curves(folder))
     assert (upper, lower) == (pytest.approx(0.8, abs=2e-3), pytest.approx(0.5, abs=2e-3))
-    assert float(run(folder).stdout.split("=")[1]) == pytest.approx(500, abs=2)
+    assert float(run(folder).stdout.splitlines()[0].split("=")[1]) == pytest.approx(500, abs=2)
 
 
 def test_sloped_inverters(tmp_path):
@@ -110,7 +122,7 @@ def test_folder_from_environment(tmp_path):
     write(tmp_path, step(0.7, 0.1), step(0.9, 0.2))
     done = run(tmp_path, dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
     assert done.stdout.startswith("read_snm_mv = ")
-    assert float(done.stdout.split("=")[1]) == pytest.approx(500, abs=2)
+    assert float(done.stdout.splitlines()[0].split("=")[1]) == pytest.approx(500, abs=2)
 
 
 # inputs that must fail
@@ -174,3 +186,56 @@ def test_curves_that_do_not_cross(tmp_path):
     # one side's output never falls, so the curves meet only at a corner
     write(tmp_path, lambda x: VDD, step(0.9, 0.0))
     assert_fails(tmp_path, "not bistable")
+
+
+# storage of the other cells
+
+def test_storage_node_count_matches_the_deck():
+    assert snm.STORAGE_NODES == len(gen_slice_bench.snm_storage_nodes())
+    assert "xarray.x_r7_c7.q" not in gen_slice_bench.snm_storage_nodes()
+
+
+def test_cells_at_the_rails_count_nothing(tmp_path):
+    assert snm.midrail_nodes(write_storage(tmp_path), snm.STORAGE_NODES) == 0
+
+
+def test_nodes_inside_20_to_80_percent_count(tmp_path):
+    levels = [VDD * (index % 2) for index in range(snm.STORAGE_NODES)]
+    levels[0], levels[1], levels[2], levels[3] = 0.37, 1.43, 0.35, 1.45   # 0.36 and 1.44 bound the band
+    assert snm.midrail_nodes(write_storage(tmp_path, levels), snm.STORAGE_NODES) == 2
+
+
+def test_script_prints_both_figures(tmp_path):
+    write(tmp_path, step(0.9, 0.0), step(0.9, 0.0))
+    levels = [VDD / 2] * snm.STORAGE_NODES
+    write_storage(tmp_path, levels)
+    done = run(tmp_path)
+    assert done.returncode == 0
+    assert f"midrail_nodes = {snm.STORAGE_NODES}" in done.stdout
+
+
+@pytest.mark.parametrize("spoil, words", [
+    (lambda path: path.unlink(), "cannot read"),
+    (lambda path: path.write_text(path.read_text().replace("v(vdd)", "v(other)", 1)), "no supply"),
+    (lambda path: path.write_text(path.read_text().rsplit(" ", 1)[0] + " garbled\n"), "not a number"),
+    (lambda path: path.write_text(path.read_text().splitlines()[0] + "\n"), "header line over"),
+])
+def test_bad_storage_file_fails(tmp_path, spoil, words):
+    write(tmp_path, step(0.9, 0.0), step(0.9, 0.0))
+    spoil(tmp_path / "storage.txt")
+    done = run(tmp_path)
+    assert done.returncode != 0 and words in done.stderr
+    assert "read_snm_mv" not in done.stdout
+
+
+def test_the_last_point_counts(tmp_path):
+    path = write_storage(tmp_path, [VDD / 2] * snm.STORAGE_NODES)
+    rail = [VDD * (index % 2) for index in range(snm.STORAGE_NODES)]
+    path.write_text(path.read_text() + " ".join(f"{value:.8e}" for value in [1e-9, VDD] + rail) + "\n")
+    assert snm.midrail_nodes(path, snm.STORAGE_NODES) == 0
+
+
+def test_missing_nodes_fail(tmp_path):
+    names = gen_slice_bench.snm_storage_nodes()[:-2]
+    with pytest.raises(snm.CurveError, match="508 storage nodes"):
+        snm.midrail_nodes(write_storage(tmp_path, names=names), snm.STORAGE_NODES)

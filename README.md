@@ -99,7 +99,8 @@ trim sweep plot, and its section 9 the runs outside CI in full.
 Access and split are also held separately over reads after reads and after writes (own rows,
 all met; access after a write is the larger by at most 11 ps, except at sf, where access after
 a read is the larger by 9 ps). Every storage
-node of the slice, write, standby and sense benches starts and ends outside 20% to 80% of VDD.
+node of the slice, write, standby and sense benches starts and ends outside 20% to 80% of VDD,
+and every cell but the measured one lies outside that band at the SNM bench's operating point.
 The array configuration (`signoff/array.toml`) signs off with SIGNOFF PASS: zero DRC errors in
 KLayout and Magic, LVS match, capacitance-only extraction, read SNM as above, and its planted
 layout fault caught by LVS. The planted faults of `signoff/figtide.toml` are caught: the sense
