@@ -37,13 +37,7 @@ def wire_crossing(folder):
     except slice_runs.RunError as error:
         return [f"  not run: {error}"], True
     lines = [f"  {name} = {figures.get(name, 'not printed')}" for name in SLICE_FIGURES]
-    failed = False
-    for name in SLICE_FIGURES:
-        try:
-            float(figures.get(name, ""))
-        except ValueError:
-            failed = True
-    return lines, failed
+    return lines, not all(slice_runs.is_number(figures.get(name, "")) for name in SLICE_FIGURES)
 
 
 # The sense offset row has samples. Two are the fewest that signoff takes, and

@@ -26,10 +26,7 @@ def table(results):
         delays = "/".join(str(value) for value in VARIANTS[name])
         values = [figures.get(figure, "not printed") for figure in FIGURES]
         lines.append(f"{delays:<15s}  " + "  ".join(f"{value:>12s}" for value in values))
-        try:
-            [float(value) for value in values]
-        except ValueError:
-            failed = True
+        failed |= not all(slice_runs.is_number(value) for value in values)
     codes = {figures.get("trim_code") for figures in results.values()}
     same = len(codes) == 1 and not failed
     lines.append("same code: " + ("yes" if same else "no"))

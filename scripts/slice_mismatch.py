@@ -16,14 +16,6 @@ import slice_runs  # noqa: E402
 FIGURES = ("trim_code", "split_mv", "errors", "access_ns", "ready_cycles")
 
 
-def is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
-
-
 def table(results, short):
     """The summary, and whether any sample left a figure untaken."""
     lines = [f"slice at tt with mismatch, {'read-back only' if short else 'whole plan'}",
@@ -32,7 +24,7 @@ def table(results, short):
     for seed, figures in results.items():
         values = [figures.get(name, "not printed") for name in FIGURES]
         lines.append(f"{seed:4d}  " + "  ".join(f"{value:>12s}" for value in values))
-        failed |= not all(is_number(value) for value in values)
+        failed |= not all(slice_runs.is_number(value) for value in values)
     return "\n".join(lines) + "\n", failed
 
 

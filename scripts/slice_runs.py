@@ -127,6 +127,15 @@ def number(figures, name):
         raise RunError(f"{name}: {figures.get(name, 'not printed')}") from None
 
 
+def is_number(text):
+    """Whether a figure's text is a number, and not the reason why it was not taken."""
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
 def optional(figures, name):
     """A figure as a number, or None where it was not taken, for a figure that a failed read lacks."""
     try:
