@@ -97,15 +97,18 @@ logic-bench:
 flow-bench:
 	signoff sim $(CONFIG) flow --corner tt
 
-# Each transistor bench holds about 2.5 GB in ngspice, so eight fit in 23 GB.
-JOBS ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
+# Runs at once: JOBS where given, else as many slice runs as the free memory
+# holds beside the rest (scripts/run_jobs.py prints the memory it saw).
+JOBS ?=
 
 # every configuration in signoff/, each run whole; a failed one fails the target at the end
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: all
-	@failed=0; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; signoff run $$config -j $(JOBS) || failed=1; \
+	@jobs=$(JOBS); [ -n "$$jobs" ] || jobs=$$($(PYTHON) scripts/run_jobs.py) || exit 1; \
+	echo "signoff: $$jobs runs at once"; \
+	failed=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config -j $$jobs"; signoff run $$config -j $$jobs || failed=1; \
 	done; exit $$failed
 
 check: all test signoff

@@ -18,13 +18,13 @@ xinput clk cen wen a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 d0 d1 clk_gated
 + write read vdd_io vss input_register
 
 * sense timing
-xtiming clk_gated write sense_fire pd_enable wl_enable_b write_pulse pre_b
+xtiming clk_gated write sense_fire pd_enable wl_enable_b write_pulse pre_b stop_b
 + vdd_timing vss timing_control
 xreplica wl_enable_b write pre_b replica_fired vdd_timing vss replica
 xtrim replica_fired trim0 trim1 trim2 clk_gated wl_enable_b sense_fire sae vdd_timing vss trim_delay
 
 * rows 112 to 127
-xdecoder a_reg3 a_reg4 a_reg5 a_reg6 a_reg7 a_reg8 a_reg9 pd_enable wl_enable_b
+xdecoder a_reg3 a_reg4 a_reg5 a_reg6 a_reg7 a_reg8 a_reg9 pd_enable stop_b
 + wl_drive0 wl_drive1 wl_drive2 wl_drive3 wl_drive4 wl_drive5 wl_drive6 wl_drive7 wl_drive8 wl_drive9 wl_drive10 wl_drive11 wl_drive12 wl_drive13 wl_drive14 wl_drive15 
 + vdd_decoder vss row_decoder
 

@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .subckt timing_control clk_gated write sense_fire pd_enable wl_enable_b
-+ write_pulse pre_b vdd vss
++ write_pulse pre_b stop_b vdd vss
 
 * decode enable, clock delayed past the address registers
 xd1n  d1        clk_gated vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -12,8 +12,8 @@ xd2n  d2        d1        vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.122
 xd2p  d2        d1        vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xd3n  d3        d2        vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 xd3p  d3        d2        vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-xd4n  pd_enable d3        vss vss sky130_fd_pr__nfet_01v8 w=8.0  l=0.15 ad=2.32  as=2.32  pd=16.6 ps=16.6  $ 128 row precharge gates and the predecoders
-xd4p  pd_enable d3        vdd vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64  as=4.64  pd=32.6 ps=32.6
+xd4n  pd_enable d3        vss vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ 24 predecoders and the column enables
+xd4p  pd_enable d3        vdd vdd sky130_fd_pr__pfet_01v8 w=8.0  l=0.15 ad=2.32  as=2.32  pd=16.6 ps=16.6
 
 * Bitline precharge, released with the clock and restored after the decode
 * enable falls. A write restores its bitlines as soon as the write pulse ends
@@ -76,17 +76,21 @@ xwpl_1  vss write_pulse vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=30 ad=0.
 xwpl_0  vss write_pulse vss vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 m=30 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cwpl    write_pulse vss {96f*cvpp_cor}
 
-* Wordline enable, active low: clock high, no sense fire and no write end.
-* The read end is taken from the trim stage ahead of the sense-enable tree,
-* and each row group needs one local inverter, so the far-end wordline falls
-* soon after SAE. The clock sets the line through one gate.
-xsbn1 stop_b    sense_fire vss  vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xsbn2 stop_b    wend       vss  vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Wordline stop, active low, from the trim stage ahead of the sense-enable
+* tree or from the write end. It runs along the row groups into one small
+* gate in each, so the far-end wordline falls soon after SAE, and rises again
+* in the low phase once the replica and the write timer are restored.
+xsbn1 stop_b    sense_fire vss  vss sky130_fd_pr__nfet_01v8 w=8.0  l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ 413 um and eight group gates
+xsbn2 stop_b    wend       vss  vss sky130_fd_pr__nfet_01v8 w=6.0  l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
 xsbp1 stop_b    sense_fire sb_m vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29  $ two in series, rise is not timed
 xsbp2 sb_m      wend       vdd  vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
-xe1n  wl_enable_b clk_gated e_m vss sky130_fd_pr__nfet_01v8 w=8.0  l=0.15 ad=2.32 as=1.16 pd=16.6 ps=8.29  $ two in series into eight local inverters and 413 um
-xe2n  e_m       stop_b     vss  vss sky130_fd_pr__nfet_01v8 w=8.0  l=0.15 ad=1.16 as=2.32 pd=8.29 ps=16.6
-xe1p  wl_enable_b clk_gated vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ clears the line in the low phase
-xe2p  wl_enable_b stop_b    vdd vdd sky130_fd_pr__pfet_01v8 w=32.0 l=0.15 ad=9.28 as=9.28 pd=64.6 ps=64.6  $ quick rise ends the read wordline, the far end within 100 ps of SAE
+
+* Wordline enable, active low, local to the sense timing: it starts the
+* replica at the clock and holds SAE until the stop has been sent.
+xe1n  wl_enable_b clk_gated e_m vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29  $ two in series into the replica and SAE gates
+xe2n  e_m       stop_b     vss  vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xe1p  wl_enable_b clk_gated vdd vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ clears the line in the low phase
+xe2p  wl_enable_b stop_b    vdd vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  $ quick rise fires SAE after the stop
+cwe   wl_enable_b vss {10f*cvpp_cor}
 
 .ends timing_control

@@ -21,11 +21,14 @@ cwire2  wl_2      vss      {56.8f*cvpp_cor}
 cwire3  wl_3      vss      {56.8f*cvpp_cor}
 cwire4  wl_array  vss      {28.4f*cvpp_cor}
 
-* access device gates
-xgate0  vss wl_driver vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=60  ad=0.061 as=0.122 pd=0.71 ps=1.42 nf=1  $ bitcell access device, channel at vss loads 30% above a real row
-xgate1  vss wl_1      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=120 ad=0.061 as=0.122 pd=0.71 ps=1.42 nf=1  $ bitcell access device, channel at vss loads 30% above a real row
-xgate2  vss wl_2      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=120 ad=0.061 as=0.122 pd=0.71 ps=1.42 nf=1  $ bitcell access device, channel at vss loads 30% above a real row
-xgate3  vss wl_3      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=120 ad=0.061 as=0.122 pd=0.71 ps=1.42 nf=1  $ bitcell access device, channel at vss loads 30% above a real row
-xgate4  vss wl_array  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=60  ad=0.061 as=0.122 pd=0.71 ps=1.42 nf=1  $ bitcell access device, channel at vss loads 30% above a real row
+* Access device gates. A device with its channel at vss takes 94.9 fC a
+* hundred for a 1.8 V step, one in a row holding a 1 (both ends at vdd) 59.0
+* and one holding a 0 (drain at vdd) 85.7. A column has one of each, so 0.763
+* lumped devices stand for every real one.
+xgate0  vss wl_driver vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=46  ad=0.061 as=0.122 pd=0.71 ps=1.42 nf=1  $ 60 access devices
+xgate1  vss wl_1      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=92  ad=0.061 as=0.122 pd=0.71 ps=1.42 nf=1  $ 120 access devices
+xgate2  vss wl_2      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=92  ad=0.061 as=0.122 pd=0.71 ps=1.42 nf=1  $ 120 access devices
+xgate3  vss wl_3      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=92  ad=0.061 as=0.122 pd=0.71 ps=1.42 nf=1  $ 120 access devices
+xgate4  vss wl_array  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=46  ad=0.061 as=0.122 pd=0.71 ps=1.42 nf=1  $ 60 access devices
 
 .ends wordline_load

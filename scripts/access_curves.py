@@ -92,8 +92,13 @@ def write_csv(path, rows):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=3, help="points run at once, one ngspice thread each")
+    parser.add_argument("--jobs", type=int, help="ngspice runs at once, one thread each;"
+                        " by default as many as the free memory holds")
     args = parser.parse_args(argv)
+    try:
+        jobs = slice_runs.runs_at_once(args.jobs)
+    except slice_runs.RunError as error:
+        sys.exit(f"access_curves: {error}")
 
     FOLDER.mkdir(parents=True, exist_ok=True)
     output = FOLDER / "access.csv"
@@ -107,7 +112,7 @@ def main(argv):
                 slice_runs.RunError) as error:
             return f"{entry[0]:.2f} V, {entry[1]:g} fF: {error}"
 
-    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(one, grid))
     failures = [result for result in results if isinstance(result, str)]
     for failure in failures:

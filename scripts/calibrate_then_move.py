@@ -83,11 +83,16 @@ def survey(corner, folder, jobs):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", nargs="+", help="process corners of the limits, all by default")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
+    parser.add_argument("--jobs", type=int, help="ngspice runs at once, one thread each;"
+                        " by default as many as the free memory holds")
     parser.add_argument("--survey", action="store_true",
                         help="only print the split at codes 2 and 4 at the four extremes of the first corner")
     parser.add_argument("--extremes", nargs=2, metavar="VDD,TEMP", help="another pair, as 1.62,85 1.98,-40")
     args = parser.parse_args(argv)
+    try:
+        jobs = slice_runs.runs_at_once(args.jobs)
+    except slice_runs.RunError as error:
+        sys.exit(f"calibrate_then_move: {error}")
     extremes = EXTREMES
     if args.extremes:
         try:
@@ -107,7 +112,7 @@ def main(argv):
 
     if args.survey:
         try:
-            text = survey(corners[chosen[0]], folder, args.jobs)
+            text = survey(corners[chosen[0]], folder, jobs)
         except slice_runs.RunError as error:
             sys.exit(f"calibrate_then_move: {error}")
         (folder / "survey.txt").write_text(text)
@@ -125,7 +130,7 @@ def main(argv):
         except slice_runs.RunError as error:
             return str(error)
 
-    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(one, cases))
 
     lines = [f"calibrated at one extreme, read at the other; split at least {split_min:g} mV,"

@@ -51,8 +51,13 @@ def main(argv):
     parser.add_argument("--benches", nargs="+", choices=BENCHES, default=BENCHES)
     names = [name for name, _, _ in CROSSINGS] + WIRE_CROSSINGS
     parser.add_argument("--crossings", nargs="+", choices=names, default=names)
-    parser.add_argument("--jobs", default="2", help="simulations at once")
+    parser.add_argument("--jobs", type=int, help="ngspice runs at once, one thread each;"
+                        " by default as many as the free memory holds")
     args = parser.parse_args(argv)
+    try:
+        jobs = slice_runs.runs_at_once(args.jobs)
+    except slice_runs.RunError as error:
+        sys.exit(f"crossings: {error}")
 
     folder = ROOT / "build" / "crossings"
     folder.mkdir(parents=True, exist_ok=True)
@@ -61,7 +66,7 @@ def main(argv):
         if name not in args.crossings:
             continue
         command = ["signoff", "sim", CONFIG, *args.benches, "--corner", corner, *moves,
-                   "--samples", SAMPLES, "-j", args.jobs, "--out", str(folder / name)]
+                   "--samples", SAMPLES, "-j", str(jobs), "--out", str(folder / name)]
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         log = " ".join(command) + "\n" + result.stdout + result.stderr
         (folder / f"{name}.log").write_text(log)

@@ -35,8 +35,13 @@ def table(results):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
+    parser.add_argument("--jobs", type=int, help="ngspice runs at once, one thread each;"
+                        " by default as many as the free memory holds")
     args = parser.parse_args(argv)
+    try:
+        jobs = slice_runs.runs_at_once(args.jobs)
+    except slice_runs.RunError as error:
+        sys.exit(f"slice_bridge: {error}")
 
     corner = slice_runs.corners()["tt"]
     plan = bench.slice_plan()
@@ -49,7 +54,7 @@ def main(argv):
         except slice_runs.RunError as error:
             return {figure: f"not taken ({error})" for figure in FIGURES}
 
-    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         results = dict(zip(VARIANTS, pool.map(one, VARIANTS)))
 
     text, failed = table(results)

@@ -31,10 +31,15 @@ def table(results, short):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--samples", type=int, default=5, help="seeds 1 to N")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
+    parser.add_argument("--jobs", type=int, help="ngspice runs at once, one thread each;"
+                        " by default as many as the free memory holds")
     parser.add_argument("--short", action="store_true",
                         help="stop after words 1023 and 1015 are read back, to try the run out")
     args = parser.parse_args(argv)
+    try:
+        jobs = slice_runs.runs_at_once(args.jobs)
+    except slice_runs.RunError as error:
+        sys.exit(f"slice_mismatch: {error}")
 
     corner = slice_runs.corners()["tt"]
     plan = bench.slice_plan(pattern=not args.short)
@@ -49,7 +54,7 @@ def main(argv):
         except slice_runs.RunError as error:
             return {name: f"not taken ({error})" for name in FIGURES}
 
-    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         results = dict(zip(seeds, pool.map(one, seeds)))
 
     text, failed = table(results, args.short)

@@ -12,6 +12,7 @@ import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import gen_slice_bench as bench  # noqa: E402
+import run_jobs  # noqa: E402
 import slice_checks  # noqa: E402
 
 ROOT   = pathlib.Path(__file__).resolve().parent.parent
@@ -33,6 +34,18 @@ set ng_nomodcheck
 
 class RunError(Exception):
     """An ngspice run that failed or left a figure untaken."""
+
+
+def runs_at_once(jobs=None):
+    """The runs at once that were asked for, else those the free memory holds, printed."""
+    if jobs:
+        return jobs
+    try:
+        runs, free = run_jobs.machine_runs()
+    except run_jobs.MemoryShort as error:
+        raise RunError(str(error)) from None
+    print(f"{free / 1024:.1f} GB free, {runs} runs at once", flush=True)
+    return runs
 
 
 def corners(path=LIMITS):

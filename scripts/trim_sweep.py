@@ -47,8 +47,13 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="a corner of signoff/figtide.limits.toml, or all")
     parser.add_argument("--codes", type=int, nargs="+", choices=CODES, help="only these codes")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
+    parser.add_argument("--jobs", type=int, help="ngspice runs at once, one thread each;"
+                        " by default as many as the free memory holds")
     args = parser.parse_args(argv)
+    try:
+        jobs = slice_runs.runs_at_once(args.jobs)
+    except slice_runs.RunError as error:
+        sys.exit(f"trim_sweep: {error}")
 
     corners = slice_runs.corners()
     if args.corner != "all" and args.corner not in corners:
@@ -58,7 +63,7 @@ def main(argv):
     failed = False
     for corner in chosen:
         folder = slice_runs.ROOT / "build" / "trim_sweep" / corner.name
-        results = sweep(corner, folder, args.jobs, args.codes or CODES)
+        results = sweep(corner, folder, jobs, args.codes or CODES)
         text = table(corner, results)
         (folder / "summary.txt").write_text(text)
         print(text, end="")
