@@ -188,7 +188,8 @@ cpc7   pc7  vss {62f*cvpp_cor}
 * Local wordline enable of the group of the slice: high while the stop is high
 * and the group is selected, so it switches only in the selected group. The
 * select is static and settles from the address registers long before the
-* predecode lines rise, and the enable rises again in the low phase.
+* predecode lines rise. The stop rises again only once pd_enable has fallen,
+* so the enable returns after the rows' selects are precharged.
 xgen1 wle_b       a_reg9      ge1  vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29  $ four in series, fall is not timed
 xgen2 ge1         a_reg8      ge2  vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.29 as=0.29 pd=2.29 ps=2.29
 xgen3 ge2         a_reg7      ge3  vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.29 as=0.29 pd=2.29 ps=2.29
