@@ -13,6 +13,7 @@ CORNER      ?= tt
 .PHONY: all generated logic test test-python test-logic test-model slice signoff check clean
 .PHONY: reset-test logic-bench flow flow-bench
 .PHONY: trim-sweep trim-sweep-all crossings calibrate-then-move slice-mismatch slice-bridge extract access-curves
+.PHONY: line-charge
 .PHONY: plots plot-trim-sweep plot-access-curves
 
 all: generated logic layout
@@ -146,6 +147,10 @@ slice-bridge: all extract
 # model access at tt over supply and Q load, with slice reads at three points
 access-curves: all extract
 	$(PYTHON) scripts/access_curves.py
+
+# charge per cycle of each line over the pattern at tt and code 5, closed against the block supplies
+line-charge: all extract
+	$(PYTHON) scripts/line_charge.py --dir build/line_charge --corner tt --code 5
 
 # ---------------------------------------------------------------------------
 # datasheet plots, outside CI, from the results in build/

@@ -241,6 +241,7 @@ Runs outside CI, each writing its results under `build/`:
 | `make slice-mismatch` | the slice at tt over five seeded mismatch samples |
 | `make slice-bridge` | the slice at tt with the usual and with 1 ns controller bridge delays |
 | `make access-curves` | model access at tt over supply and Q load, slice reads at three points (`build/access_curves/access.csv`) |
+| `make line-charge` | charge per cycle of each line over the slice pattern at tt, trim code 5 held, closed against the block supplies (`build/line_charge/line_charge.txt`) |
 
 `make plots` draws the datasheet's plots into `doc/` from the results under `build/`, with
 Debian's Python (`PYENV_VERSION=system`). `SWEEP_DIR` and `ACCESS_CSV` point it at results kept
