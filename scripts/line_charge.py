@@ -455,7 +455,7 @@ def deck(folder, corner, code, plan, meters):
               ".endc", "", ".end"]
     text = "\n".join(lines) + "\n"
 
-    circuit = pathlib.Path(folder) / "circuit"
+    circuit = pathlib.Path(folder).resolve() / "circuit"
     title, body = text.split("\n", 1)
     if bench.ARRAY_INCLUDE not in body:
         raise ChargeError("the deck does not include the array, so the extraction cannot take its place")

@@ -126,6 +126,18 @@ def test_slice_copies_meter_every_supply_terminal(tmp_path):
     assert len({meter.vector for meter in meters}) == len(meters)
 
 
+def test_deck_includes_the_copies_from_any_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    line_charge.copy_circuit("run", SCRIPTS.parent / "circuit" / "bitcell_array.spice")
+    plan = line_charge.pattern_plan()
+    deck = line_charge.deck("run", slice_runs.corners()["tt"], 5, plan, line_charge.copied_meters("run"))
+    includes = [line.split()[1] for line in deck.splitlines() if line.startswith(".include") and "circuit" in line]
+    assert includes[-1] == str(tmp_path / "run" / "circuit" / line_charge.EXTRACTED)
+    assert all(pathlib.Path(path).is_file() for path in includes)
+    assert "$ROOT" not in deck
+    assert [step["kind"] for step in plan].count("write") == 16
+
+
 # ---------------------------------------------------------------------------
 # grouping by net name
 # ---------------------------------------------------------------------------
