@@ -438,7 +438,9 @@ def deck(folder, corner, code, plan, meters):
     levels = dict(bench.STATIC_DEFAULT, trim0=code & 1, trim1=(code >> 1) & 1, trim2=(code >> 2) & 1)
     lines = []
     bench.common_head(f"Figtide slice: charge by line over the pattern at trim code {code}", lines)
-    bench.pin_sources(plan, lines, ["oen"] + bench.HOST_PINS)
+    pins = []
+    bench.pin_sources(plan, pins, ["oen"] + bench.HOST_PINS)
+    lines += [late(line) for line in pins]
     bench.static_pins(lines, levels)
     bench.slice_instance(lines, {name: name for name in bench.HOST_PINS + list(levels)})
     bench.initial_conditions(lines, bench.cell_background)
@@ -465,6 +467,20 @@ def deck(folder, corner, code, plan, meters):
     blocks = [line for line in blocks if not line.endswith("slice.spice")] + [f".include {circuit / 'slice.spice'}"]
     head = "\n".join(slice_runs.model_header(corner) + blocks)
     return f"{title}\n{head}\n{body}"
+
+
+# In the slice the controller's outputs reach the slice through its bridges, well after the
+# falling clock edge. Driven at the edge itself, read and write changed while pd_enable was
+# still high and pulsed the selects in every cycle that follows an access of the other kind.
+CONTROLLER_DELAY_PS = sum(bench.BRIDGE_PS)
+
+
+def late(line):
+    """A controller-side pin source delayed as the controller's bridges delay it."""
+    fields = line.split()
+    if fields and fields[0][1:] in bench.HOST_PINS and "pwl(" in line:
+        return f"{line} td={CONTROLLER_DELAY_PS}p"
+    return line
 
 
 def wave_names():

@@ -136,6 +136,10 @@ def test_deck_includes_the_copies_from_any_folder(tmp_path, monkeypatch):
     assert all(pathlib.Path(path).is_file() for path in includes)
     assert "$ROOT" not in deck
     assert [step["kind"] for step in plan].count("write") == 16
+    sources = {line.split()[0]: line for line in deck.splitlines() if "_source 0 " in line}
+    assert sources["vwen"].endswith(f"td={sum(plans.BRIDGE_PS)}p")
+    assert sources["va0"].endswith(f"td={sum(plans.BRIDGE_PS)}p")
+    assert "td=" not in sources["voen"] and "td=" not in sources["vclk"]
 
 
 # ---------------------------------------------------------------------------
