@@ -10,84 +10,294 @@ The supply row of the specification holds the mean current over the read and wri
 the 32 cycles of the pattern (16 writes and 16 reads), from half a cycle before the first write
 to half a cycle after the last read.
 
-The table below splits that charge by block group and, inside the groups, by the driver of each
-long line. It comes from one tt run of the slice deck on the schematic blocks and the extracted
-array, with the drain current of each line's pull-up device saved beside the group supplies.
-That run had 6.5 fF injection capacitors in the sense amplifiers; they are idle in the pattern,
-and its group currents equal those of the sign-off run to four digits. A line's charge is the
-mean current of its pull-ups times the 10 ns cycle, so it holds the charge of the line and the
-crowbar current of its driver.
+``make line-charge`` (``scripts/line_charge.py``) splits that charge by line. It copies the
+schematic blocks and the drawn array's extraction into ``build/line_charge/circuit`` and, in the
+copies only, places a zero-volt source between each block's supply port and the supply terminals
+of the devices on each line. A pull-up is metered on its drain net, a series PMOS stack on its
+output, a lumped load on the line at its gate, and a capacitor to the supply on its other net.
+The deck runs the slice pattern, with the read-back of words P and R ahead of it, at tt with trim
+code 5 and the margin off held on the controller's pins, and the host pins that the controller
+passes on delayed by its bridge delays. Each source's charge is taken over the
+slice bench's pattern window and grouped by the name of its net. A net that no label claims is
+counted under the rest of its block. The run fails where the meters of a group do not close to
+1% on its supply, or where the pattern reads a wrong bit.
+
+The table below gives the charge of each line, largest first. It comes from ``make line-charge``
+at commit 969e91d, on the circuit of commit fd33f7c (schematic blocks with the extracted
+array, tt, 1.80 V, 27 C). The meters close on every block supply to better than 0.01%. A
+line's charge holds the charge of the line and the crowbar current of its driver.
 
 .. list-table::
    :header-rows: 1
 
-   * - Group or line
+   * - Line
+     - Supply group
      - Charge (pC per cycle)
      - Current (mA)
-   * - array: cells and bitline precharge
-     - 0.72
-     - 0.072
-   * - decoder
-     - 2.06
-     - 0.206
-   * - of which the 16 wordline drivers
-     - 0.91
-     - 0.091
-   * - timing
-     - 2.54
-     - 0.254
-   * - of which pre_b
-     - 0.68
-     - 0.068
-   * - of which pd_enable
-     - 0.39
-     - 0.039
-   * - of which wl_enable_b
-     - 0.38
-     - 0.038
-   * - of which write_pulse
-     - 0.28
-     - 0.028
-   * - column: mux, write drivers, sense amplifiers
-     - 0.96
-     - 0.096
-   * - of which the write selects
-     - 0.26
-     - 0.026
-   * - of which the read selects
-     - 0.16
-     - 0.016
-   * - of which the local SAE drivers
-     - 0.11
-     - 0.011
-   * - registers and output drivers
-     - 0.43
+   * - wordlines
+     - decoder
+     - 0.918
+     - 0.0918
+   * - bitline restore (bitlines, sense nodes, write buses)
+     - array 0.639, column 0.158
+     - 0.797
+     - 0.0797
+   * - pre_b
+     - timing
+     - 0.679
+     - 0.0679
+   * - predecode lines
+     - decoder
+     - 0.621
+     - 0.0621
+   * - wl_enable_b
+     - timing
+     - 0.458
+     - 0.0458
+   * - write selects
+     - column
+     - 0.395
+     - 0.0395
+   * - pd_enable
+     - timing
+     - 0.373
+     - 0.0373
+   * - rest of timing_control (stop_b, p1, decode enable chain, wp_b)
+     - timing
+     - 0.367
+     - 0.0367
+   * - wle_local
+     - decoder
+     - 0.349
+     - 0.0349
+   * - rest of input_register (clk_gated, clock buffers, flops)
+     - io
+     - 0.291
+     - 0.0291
+   * - write_pulse
+     - timing
+     - 0.272
+     - 0.0272
+   * - rest of column_mux (enable_b, select, decode)
+     - column
+     - 0.167
+     - 0.0167
+   * - read selects
+     - column
+     - 0.153
+     - 0.0153
+   * - rest of row_decoder (dynamic rows, predecoder gates, address complements)
+     - decoder
+     - 0.149
+     - 0.0149
+   * - wl_b
+     - decoder
+     - 0.149
+     - 0.0149
+   * - global SAE
+     - timing
+     - 0.144
+     - 0.0144
+   * - local SAE
+     - timing
+     - 0.142
+     - 0.0142
+   * - write select gates and wenable
+     - column
+     - 0.136
+     - 0.0136
+   * - rest of sense_amp
+     - column
+     - 0.107
+     - 0.0107
+   * - replica bitline
+     - timing
+     - 0.107
+     - 0.0107
+   * - register clocks
+     - io
+     - 0.097
+     - 0.0097
+   * - write timer (wtimer, wdone)
+     - timing
+     - 0.082
+     - 0.0082
+   * - rest of trim_delay
+     - timing
+     - 0.073
+     - 0.0073
+   * - rest of write_driver
+     - column
+     - 0.044
+     - 0.0044
+   * - rest of output_driver
+     - io
      - 0.043
-   * - of which clk_gated
-     - 0.13
-     - 0.013
-   * - controller output buffers (slice bench only)
-     - 0.06
-     - 0.006
+     - 0.0043
+   * - rest of replica (replica wordline, detector)
+     - timing
+     - 0.035
+     - 0.0035
+   * - rest of bitcell_array (cells)
+     - array
+     - 0.010
+     - 0.0010
    * - total
-     - 6.77
-     - 0.677
+     -
+     - 7.157
+     - 0.7157
 
-A write cycle carries the write pulse and write select, 0.56 and 0.51 pC, and a read cycle the
-read select and local SAE drivers, 0.31 and 0.21 pC. The rest of the decoder (1.15 pC) is the
-predecode lines, the row gates and the dynamic row nodes that pd_enable precharges. The rest of
-the timing group (0.81 pC) is the replica, the trim stage, the global SAE driver and the gates
-ahead of the drivers above.
+The table below compares this run with the line table of the design review (finding N1), which
+took C times the measured swing in the calibrated slice run of the same circuit and holds the
+controller's buffers (0.06 pC) in its total of 7.20 pC. The lines above 0.3 pC agree within 5%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Meters (pC per cycle)
+     - Review (pC per cycle)
+     - Difference (%)
+   * - wordlines
+     - 0.918
+     - 0.96
+     - -4
+   * - bitline restore
+     - 0.797
+     - 0.81
+     - -2
+   * - pre_b
+     - 0.679
+     - 0.67
+     - +1
+   * - predecode lines
+     - 0.621
+     - 0.64
+     - -3
+   * - wl_enable_b
+     - 0.458
+     - 0.44
+     - +4
+   * - write selects
+     - 0.395
+     - 0.41
+     - -4
+   * - pd_enable
+     - 0.373
+     - 0.39
+     - -4
+   * - wle_local
+     - 0.349
+     - 0.34
+     - +3
+   * - write_pulse
+     - 0.272
+     - 0.27
+     - +1
+   * - wl_b
+     - 0.149
+     - 0.17
+     - -12
+   * - write select gates and wenable
+     - 0.136
+     - 0.17
+     - -20
+   * - read selects
+     - 0.153
+     - 0.15
+     - +2
+   * - local SAE
+     - 0.142
+     - 0.13
+     - +9
+   * - write timer
+     - 0.082
+     - 0.13
+     - -37
+   * - register clocks
+     - 0.097
+     - 0.12
+     - -19
+   * - global SAE
+     - 0.144
+     - 0.12
+     - +20
+   * - replica bitline
+     - 0.107
+     - 0.11
+     - -3
+   * - total
+     - 7.157
+     - 7.20
+     - -1
+
+The smaller lines differ by up to 20%, the write timer aside. A meter takes a line's charge at its driver's supply
+terminals, with the driver's crowbar current and the charge its own drains and gates take from
+the supply, while the review multiplied an estimate of each line's capacitance by its swing, so
+this run cannot split the difference line by line. The write timer here holds the timer node and
+wdone only; its stages w5 and w5_b (0.029 pC) fall under the rest of timing_control, and with
+them the timer is 0.111 pC.
+
+The deck delays the pins that the controller drives by the controller's bridge delays (250 ps).
+The run of ``make line-charge`` at commit f3d1164, with those pins switching at the falling
+clock edge itself, gave 7.561 pC. There, read and write changed while pd_enable was still high,
+so the write or read selects pulsed in every cycle that followed an access of the other kind
+(0.96 pC more column charge in each write after a read, 0.43 pC in each read after a write).
+Through the controller the pins move only after pd_enable has fallen.
 
 2. Against the limit
 ====================
 
-The table was measured at commit 93625f6, before the wordline end was resized to meet the
-bitline swing row and before the write pass gates were widened. The slice now draws 0.720 mA at
-tt (array 0.065, decoder 0.218, timing 0.273, column 0.115, registers and outputs 0.043,
-controller buffers 0.006 mA; README results table)
-against 0.6 mA, and against a goal of 0.55 mA; the line-by-line split has not been measured
-again. The lines that
-cross the full macro width (pre_b, pd_enable, wl_enable_b, write_pulse, the wordlines and the
-selects) carry 3.1 pC of the 6.8 pC. The attempts so far are recorded in the supply note. The
-row stays in ``signoff/pending`` with its figure.
+The slice draws 0.720 mA at tt in the sign-off run (README results table) against 0.6 mA, and
+against a goal of 0.55 mA. The run of section 1 has no controller, so it lacks the controller's
+output buffers. Its block groups are listed in the table below beside those of the slice bench
+run by ``signoff sim signoff/figtide.toml slice --corner tt`` at commit 969e91d, which gives the
+figures of the README results table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Line run, meters (mA)
+     - Line run, supply (mA)
+     - Slice bench (mA)
+   * - array
+     - 0.0649
+     - 0.0649
+     - 0.0645
+   * - decoder
+     - 0.2185
+     - 0.2185
+     - 0.2183
+   * - timing
+     - 0.2732
+     - 0.2732
+     - 0.2731
+   * - column
+     - 0.1161
+     - 0.1161
+     - 0.1148
+   * - io
+     - 0.0431
+     - 0.0431
+     - 0.0430
+   * - controller buffers
+     -
+     -
+     - 0.0061
+   * - total
+     - 0.7157
+     - 0.7157
+     - 0.7198
+
+Without the controller's buffers the two runs agree within 0.3%. The lines that cross the full
+macro width (pre_b, pd_enable, wl_enable_b, write_pulse, the wordlines and the selects) carry
+3.25 pC of the 7.16 pC. The attempts so far are recorded in the supply note. The row stays in
+``signoff/pending`` with its figure.
+
+3. Charge after the circuit changes
+===================================
+
+This section takes the table of ``make line-charge`` at tt, with the commit of its run, once the
+changes to the decoder, the enables, the write path, the precharge and the replica are in. That
+run has not been made.

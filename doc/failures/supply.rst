@@ -65,8 +65,8 @@ buffers 0.006), against 0.677 mA before. The decoder and timing groups carry the
 devices and their gate load on wl_enable_b and wle_local, which switch every cycle; the array
 group fell from 0.072 to 0.065 mA, the shorter read tail saving more than the longer write
 wordline costs. The row
-stays pending with this figure. The line-by-line table of the supply budget note was measured
-before this change.
+stays pending with this figure. The line-by-line table that the supply budget note held then was
+measured before this change.
 
 6. After the write pass gates were widened
 ==========================================

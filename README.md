@@ -110,12 +110,11 @@ reset test (48 unknown outputs).
 
 The supply current splits by block group at tt as array 0.065, decoder 0.218, timing 0.273,
 mux, write and sense 0.115, registers and pins 0.043 and controller output buffers 0.006 mA.
-The line-by-line split of the supply budget note was measured at commit 93625f6 (0.677 mA),
-before the wordline end was resized to meet the bitline swing row, which cost 24 uA, and before
-the write pass gates were widened for the crossing of ff devices with high wire R and C, which
-cost 19 uA (supply note, crossing note). The slice's CPU time is the sum of its three phases
-(reset request, calibration up to RDY, pattern). In the `make check` run above, with seven runs
-at once, they took 208, 151 and 438 s at tt, 796 s in all, over the 720 s target. The circuit
+The supply budget note splits the charge by line (`make line-charge`, section 3.1). Resizing
+the wordline end to meet the bitline swing row cost 24 uA, and widening the write pass gates for
+the crossing of ff devices with high wire R and C cost 19 uA (supply note, crossing note). The
+slice's CPU time is the sum of its three phases (reset request, calibration up to RDY,
+pattern). In the `make check` run above, with seven runs at once, they took 208, 151 and 438 s at tt, 796 s in all, over the 720 s target. The circuit
 before the write fix took 697 s at tt with seven runs at once and nothing else. The CPU time
 depends on the load.
 
@@ -123,7 +122,8 @@ depends on the load.
 
 The runs below were made outside CI, each on the slice with the extracted array, and are kept
 in `doc/` where they have a note of their own. All but the crossing of ff devices with high wire
-R and C were made on the circuit of commit 78dac10, before the write pass gates were widened.
+R and C and the line charge run were made on the circuit of commit 78dac10, before the write pass
+gates were widened.
 That change cost 1.6 to 4.5 mV of split in reads of words 1023 and 1015 at the calibrated codes
 (crossing note), and those runs were not repeated.
 
@@ -134,6 +134,7 @@ That change cost 1.6 to 4.5 mV of split in reads of words 1023 and 1015 at the c
 | `make slice-mismatch` | the slice at tt with mismatch seeds 1 to 5: codes 5, 5, 5, 6, 6, splits 101.6, 145.7, 152.0, 152.2, 143.2 mV, no error, access at most 1.80 ns; seed 1 is under 120 mV, **not met** |
 | `make slice-bridge` | the slice at tt with the controller's bridge delays at 1 ns instead of 50 and 100 ps: code 5, split 158.4 mV, access 1.755 ns, no error, RDY after 15 cycles, the same as with the usual delays |
 | `make crossings` | the slice and the short benches at ss 1.62 V 85 C and ff 1.62 V 85 C: access 2.720 and 1.804 ns, split 161.6 and 143.5 mV, no error, codes 5 and 6, read SNM 403.7 and 348.5 mV, margins 103.8 / -102.3 and 82.7 / -81.2 mV, bitline swing 316.2 and 291.9 mV; every row that holds at every corner is met at both |
+| `make line-charge` | the pattern at tt with code 5 held and the controller-side pins delayed by its bridges, on the circuit of commit fd33f7c, run at commit 969e91d: 7.16 pC a cycle (0.716 mA without the controller buffers), the meters closed on every block supply to under 0.01%; wordlines 0.92, bitline restore 0.80, pre_b 0.68, predecode lines 0.62, wl_enable_b 0.46, write selects 0.40 pC; table in the supply budget note |
 | `make crossings` (ff_rc_high) | the slice in plain ngspice at ff devices, 1.98 V, 85 C with high wire R and C: code 7, RDY after 15 cycles, no error, access 1.474 ns, split 171.5 mV, bitline swing 347.7 mV, lowest half-selected bitline 1.737 V; before the write pass gates were widened, writes were lost there (crossing note) |
 
 ### 3.2 Not met or not built
