@@ -83,9 +83,9 @@ cwpl    write_pulse vss {96f*cvpp_cor}
 * precharged, and a stop released earlier would start the wordline again.
 xsbn1 stop_b    sense_fire vss  vss sky130_fd_pr__nfet_01v8 w=8.0  l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ 413 um and eight group gates
 xsbn2 stop_b    wend       vss  vss sky130_fd_pr__nfet_01v8 w=6.0  l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
-xsbp1 stop_b    sense_fire sb_m vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29  $ three in series, rise is not timed
-xsbp2 sb_m      wend       sb_n vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.29 as=0.29 pd=2.29 ps=2.29
-xsbp3 sb_n      pd_enable  vdd  vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
+xsbp1 stop_b    sense_fire sb_m vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74 as=0.87 pd=12.6 ps=6.29  $ three in series, up well before the next edge at ss
+xsbp2 sb_m      wend       sb_n vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=0.87 as=0.87 pd=6.29 ps=6.29
+xsbp3 sb_n      pd_enable  vdd  vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=0.87 as=1.74 pd=6.29 ps=12.6
 xsbk  stop_b    wl_enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak keeper while pd_enable is high
 
 * Wordline enable, active low, local to the sense timing: it starts the
