@@ -6,9 +6,11 @@
 * on the far end (pre_far) of four pi sections of wire. Wire estimate: 640 um
 * of metal2 at 0.6 um across the 256 drawn columns, 0.15 fF/um. The gates of
 * the other 240 columns and of the other 30 bits' sense nodes are spread along
-* the sections. A read swings a bitline by at most 400 mV and a written line
-* is pulled back near 1.2 V through its write gate before the low phase, so a
-* minimum device restores every line, and no equaliser is needed.
+* the sections. A read swings every line of its row by at most 400 mV, and
+* pre_b falls once SAE has latched. A written line is pulled back near 1.2 V
+* through its write gate, and pre_b falls at the end of the write pulse. Each
+* line then has 7 to 8 ns, so a minimum device restores it within a few mV,
+* and no equaliser is needed.
 
 .subckt precharge pre_b
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15

@@ -11,7 +11,7 @@ xacc  rbl  rwl  node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122
 xpd   node vdd  vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13  $ bitcell pull-down, gate held on
 .ends replica_cell
 
-.subckt replica wl_enable_b write pre_b replica_fired vdd vss
+.subckt replica wl_enable_b write pre_b sae replica_fired vdd vss
 
 * The replica wordline rises with the wordline enable in a read and falls as
 * soon as the detector fires, so the replica bitline swings only a little past
@@ -37,8 +37,11 @@ xk6   rbl rwl vdd vss replica_cell
 xoff  rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=122 ad=0.061 as=0.122 pd=0.71 ps=1.42  $ 122 off access devices
 crbl  rbl vss {97f*cvpp_cor}
 
-* replica bitline precharge
-xpre  rbl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ restores the line early in the low phase
+* Replica bitline precharge. It waits for SAE to fall as well, because pre_b
+* falls in the high phase of a read, and a restored replica would let the
+* wordline enable fall again before the clock does.
+xpre     rbl     pre_b pre_mid vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29  $ restores the line in the low phase
+xpre_sae pre_mid sae   vdd     vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58  $ wide, keeps the restore near one 2 um device
 
 * The detector output starts the trim stage directly. It trips high, so the
 * replica bitline needs only part of its swing.

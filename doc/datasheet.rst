@@ -168,9 +168,10 @@ narrowed as noted.
 A, D, WEn and CEn are captured at the rising CLK edge and held for the whole cycle. CEn and WEn
 are sampled on the free-running clock, and the clock of the other blocks is gated by CEn. In a
 read, the wordline is enabled at the rising edge and turned off by SAE. In a write, the wordline
-is a self-timed pulse that ends before CLK falls, and SAE does not fire. Bitlines, the replica
-bitline and the sense nodes are precharged while CLK is low. The output latch holds the last word
-read or written until the next access.
+is a self-timed pulse that ends before CLK falls, and SAE does not fire. The bitlines and the
+sense nodes are precharged from the moment SAE has latched in a read, or the write pulse has ended
+in a write, until the next rising edge. The replica bitline is precharged while CLK is low. The
+output latch holds the last word read or written until the next access.
 
 Setup and hold times at the pins have not been measured. In the benches the pins change half a
 cycle before the rising edge, through 100 ohm with 100 ps edges.
