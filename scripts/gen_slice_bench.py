@@ -186,6 +186,10 @@ def bitlines():
         f"xslice.blb{column}" for column in range(COLUMNS)]
 
 
+def sense_nodes():
+    return [f"xslice.sense_{side}{bit}" for bit in range(2) for side in ("p", "n")]
+
+
 def supplies(controller):
     return list(GROUPS) + (["ctrl"] if controller else [])
 
@@ -201,6 +205,8 @@ def waves(bench):
         names.update(sae="v(xslice.sae)", write_pulse="v(xslice.write_pulse)")
         names.update({f"slice_a{bit}": f"v({side}a{bit})" for bit in range(3)})
         names.update({line: f"v({line})" for line in bitlines()})
+    if bench == "slice":
+        names.update({node: f"v({node})" for node in sense_nodes()})
     if controller:
         names.update(rdy="v(rdy)", ready="v(slice_ready)")
         names.update({f"trim{bit}": f"v(slice_trim{bit})" for bit in range(3)})

@@ -339,6 +339,19 @@ def half_selected_min_v(run):
     return lowest
 
 
+def restore_mv(run):
+    """Largest drop of any bitline or sense node below VDD at the rising CLK edge of every access.
+
+    The low phase's restore is over at the edge. Later in the cycle the read select's
+    turn-on and, in calibration, the margin plate move the sense nodes by design.
+    """
+    worst = -math.inf
+    for index in sorted(run.cycles("read") + run.cycles("write")):
+        moment = run.edge(index)
+        worst = max(worst, max(run.vdd - run.at(line, moment) for line in bench.sense_nodes() + bench.bitlines()))
+    return worst * 1e3
+
+
 def ready_cycles(run):
     release = run.edge(run.steps("release")[0])
     rising = [moment for moment, direction in
@@ -465,6 +478,7 @@ def slice_figures(folder, run):
     yield "sae_write_pct", "{:.1f}", lambda: peak_pct(run, "sae", "write")
     yield "bitline_swing_mv", "{:.1f}", lambda: bitline_swing_mv(run)
     yield "half_selected_min_v", "{:.3f}", lambda: half_selected_min_v(run)
+    yield "restore_mv", "{:.1f}", lambda: restore_mv(run)
     yield "midrail_nodes", "{:d}", lambda: midrail_nodes(read_waves(folder / "storage.txt"), run.vdd, run.plan)
     yield "rdy_while_deselected", "{:d}", lambda: rdy_while_deselected(run)
     for phase in PHASES:

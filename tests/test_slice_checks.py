@@ -111,15 +111,16 @@ def host_pins(synthetic):
 
 def slice_waves(bench_name="slice", access=None, split=None, sae_at=None, swing=None, half_selected=None,
                 write_pulse_read=None, sae_write=None, wrong_bits=None, ready_at=155.0, code=3,
-                glitch=None, no_sae=(), no_q=()):
+                glitch=None, no_sae=(), no_q=(), restore=None):
     """Waves of the slice or read deck, ideal but for the values given for some steps.
 
     access and split map a plan step to its CLK-to-Q time (ns) and split (mV); swing maps
     (step, bitline) to a drop (V); half_selected, write_pulse_read and sae_write map a step
-    to a level (V); wrong_bits maps a step to the Q bits that end at the wrong level.
+    to a level (V); wrong_bits maps a step to the Q bits that end at the wrong level;
+    restore maps (step, line) to its drop below VDD (V) at the step's rising CLK edge.
     """
     access, split, sae_at = access or {}, split or {}, sae_at or {}
-    swing, half_selected = swing or {}, half_selected or {}
+    swing, half_selected, restore = swing or {}, half_selected or {}, restore or {}
     write_pulse_read, sae_write, wrong_bits = write_pulse_read or {}, sae_write or {}, wrong_bits or {}
     synthetic = Synthetic(bench_name)
     plan = synthetic.plan
@@ -156,15 +157,24 @@ def slice_waves(bench_name="slice", access=None, split=None, sae_at=None, swing=
             if signal.level() != level:
                 signal.move(moment, level)
 
-    # sense-enable, write pulse and bitlines in every cycle
+    # sense-enable, write pulse, bitlines and sense nodes in every cycle
     sae = synthetic.signal("sae", 0.0)
     pulse = synthetic.signal("write_pulse", 0.0)
     lines = {line: synthetic.signal(line, VDD) for line in plans.bitlines()}
+    if controller:
+        lines.update({node: synthetic.signal(node, VDD) for node in plans.sense_nodes()})
     for index in range(len(plan)):
         edge = synthetic.edge(index)
         kind, position = captured[index]
         if edge < synthetic.start + 1:
             continue
+        for (step, line), drop in restore.items():
+            if step == index:
+                lines[line].add(edge - 3.5, VDD)
+                lines[line].add(edge - 3.0, VDD - 3 * drop)
+                lines[line].add(edge - 0.05, VDD - drop)
+                lines[line].add(edge + 0.05, VDD - drop)
+                lines[line].add(edge + 0.45, VDD)
         if kind == "read":
             fire = edge + sae_at.get(index, 1.2)
             if index not in no_sae:
@@ -546,6 +556,46 @@ def test_lowest_half_selected_line(tmp_path, position):
 
 
 # ---------------------------------------------------------------------------
+# restore
+# ---------------------------------------------------------------------------
+
+def accesses():
+    return sorted(reads() + writes())
+
+
+def test_ideal_run_is_restored(tmp_path):
+    assert checks.restore_mv(run_of(tmp_path, slice_waves())) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_restore_is_read_at_the_rising_edge(tmp_path):
+    index = reads()[5]
+    run = run_of(tmp_path, slice_waves(restore={(index, "xslice.blb6"): 0.007}))
+    assert checks.restore_mv(run) == pytest.approx(7.0, abs=0.01)
+
+
+@pytest.mark.parametrize("position", [0, -1])
+def test_largest_restore_drop_is_taken(tmp_path, position):
+    cycles = accesses()
+    restore = {(cycles[position], "xslice.bl8"): 0.012, (cycles[1 - 2 * position], "xslice.blb0"): 0.006}
+    assert checks.restore_mv(run_of(tmp_path, slice_waves(restore=restore))) == pytest.approx(12.0, abs=0.01)
+
+
+def test_restore_counts_writes_and_reads(tmp_path):
+    restore = {(writes()[3], "xslice.bl13"): 0.011, (reads()[3], "xslice.bl2"): 0.005}
+    assert checks.restore_mv(run_of(tmp_path, slice_waves(restore=restore))) == pytest.approx(11.0, abs=0.01)
+
+
+def test_sense_node_counts_in_the_restore(tmp_path):
+    restore = {(reads()[3], "xslice.sense_n1"): 0.015, (reads()[4], "xslice.bl2"): 0.005}
+    assert checks.restore_mv(run_of(tmp_path, slice_waves(restore=restore))) == pytest.approx(15.0, abs=0.01)
+
+
+def test_line_above_vdd_is_no_restore_drop(tmp_path):
+    restore = {(reads()[3], "xslice.blb9"): -0.008, (reads()[6], "xslice.sense_p0"): 0.003}
+    assert checks.restore_mv(run_of(tmp_path, slice_waves(restore=restore))) == pytest.approx(3.0, abs=0.01)
+
+
+# ---------------------------------------------------------------------------
 # supply
 # ---------------------------------------------------------------------------
 
@@ -739,7 +789,8 @@ def test_complete_run_prints_every_figure(tmp_path):
     assert printed["bitline_swing_mv"] == "300.0"
     assert printed["half_selected_min_v"] == "1.500"
     assert printed["supply_array_ma"] == "0.1000"
-    assert len(printed) == 25
+    assert printed["restore_mv"] == "0.0"
+    assert len(printed) == 26
 
 
 def test_missing_waves_fail_every_figure(tmp_path):
@@ -771,6 +822,20 @@ def test_missing_column_fails_the_figures_on_it(tmp_path):
     assert "split_mv" not in printed and "sae_write_pct" not in printed
     assert printed["access_ns"] == "1.500"
     assert "no column v(xslice.sae)" in stderr
+
+
+def test_missing_sense_node_fails_the_restore_only(tmp_path):
+    complete_run(tmp_path)
+    path = tmp_path / "waves.txt"
+    lines = path.read_text().splitlines()
+    drop = lines[0].split().index("v(xslice.sense_n0)")
+    path.write_text("\n".join(" ".join(field for k, field in enumerate(line.split()) if k != drop)
+                              for line in lines) + "\n")
+    code, printed, stderr = figures_of(tmp_path)
+    assert code != 0
+    assert "restore_mv" not in printed
+    assert printed["split_mv"] == "200.0"
+    assert "no column v(xslice.sense_n0)" in stderr
 
 
 def test_garbled_line_fails(tmp_path):
