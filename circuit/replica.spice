@@ -13,13 +13,14 @@ xpd   node vdd  vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122
 
 .subckt replica wl_enable_b write pre_b sae replica_fired vdd vss
 
-* The replica wordline rises with the wordline enable in a read and falls as
-* soon as the detector fires, so the replica bitline swings only a little past
-* the trip point.
+* The replica wordline rises with the wordline enable in a read and falls once
+* the detector fires. Six cells pull the light replica bitline down at about
+* 4 V/ns at tt, faster than the detector and this wordline can follow, so the
+* line ends near 0.17 V, far past the trip.
 xwn1  rwl   wl_enable_b   vss   vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xwn2  rwl   write         vss   vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xwn3  rwl   replica_fired vss   vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xwp1  rwl   wl_enable_b   rwl_1 vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=0.58  pd=8.58 ps=4.29  $ three in series into five cell gates
+xwp1  rwl   wl_enable_b   rwl_1 vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=0.58  pd=8.58 ps=4.29  $ three in series into six cell gates
 xwp2  rwl_1 write         rwl_2 vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=0.58  as=0.58  pd=4.29 ps=4.29
 xwp3  rwl_2 replica_fired vdd   vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=0.58  as=1.16  pd=4.29 ps=8.58
 crwl  rwl   vss {10f*cvpp_cor}
@@ -43,8 +44,9 @@ crbl  rbl vss {97f*cvpp_cor}
 xpre     rbl     pre_b pre_mid vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29  $ restores the line in the low phase
 xpre_sae pre_mid sae   vdd     vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58  $ wide, keeps the restore near one 2 um device
 
-* The detector output starts the trim stage directly. It trips high, so the
-* replica bitline needs only part of its swing.
+* The detector output starts the trim stage directly. Its wide pull-up puts
+* the static trip near 0.93 V at tt, but on the fast replica edge the output
+* passes half the supply only as the line nears 0.45 V.
 xdtp  replica_fired rbl vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ pull-up sets the trip point
 xdtn  replica_fired rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
