@@ -11,7 +11,7 @@ xacc  rbl  rwl  node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122
 xpd   node vdd  vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13  $ bitcell pull-down, gate held on
 .ends replica_cell
 
-.subckt replica wl_enable_b write pre_b sae replica_fired vdd vss
+.subckt replica wl_enable_b write pre_b sae clk_gated replica_fired vdd vss
 
 * The replica wordline rises with the wordline enable in a read and falls once
 * the detector fires. Six cells pull the light replica bitline down at about
@@ -38,11 +38,14 @@ xk6   rbl rwl vdd vss replica_cell
 xoff  rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=122 ad=0.061 as=0.122 pd=0.71 ps=1.42  $ 122 off access devices
 crbl  rbl vss {97f*cvpp_cor}
 
-* Replica bitline precharge. It waits for SAE to fall as well, because pre_b
-* falls in the high phase of a read, and a restored replica would let the
-* wordline enable fall again before the clock does.
-xpre     rbl     pre_b pre_mid vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29  $ restores the line in the low phase
-xpre_sae pre_mid sae   vdd     vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58  $ wide, keeps the restore near one 2 um device
+* Replica bitline precharge, on while pre_b is low and either SAE or the
+* clock is low. pre_b falls in the high phase of a read, and a replica restored
+* there would let the wordline enable fall again before the clock does. The
+* clock device starts the restore at the falling edge, and the SAE device
+* leaves the release at the rising edge to pre_b alone.
+xpre       rbl     pre_b     pre_mid vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29  $ restores the line in the low phase
+xpre_sae   pre_mid sae       vdd     vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58  $ wide, keeps the restore near one 2 um device
+xpre_clock pre_mid clk_gated vdd     vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58  $ wide, keeps the restore near one 2 um device
 
 * The detector output starts the trim stage directly. Its wide pull-up puts
 * the static trip near 0.93 V at tt, but on the fast replica edge the output

@@ -20,7 +20,7 @@ xinput clk cen wen a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 d0 d1 clk_gated
 * sense timing
 xtiming clk_gated write sense_fire sae pd_enable wl_enable_b write_pulse pre_b
 + vdd_timing vss timing_control
-xreplica wl_enable_b write pre_b sae replica_fired vdd_timing vss replica
+xreplica wl_enable_b write pre_b sae clk_gated replica_fired vdd_timing vss replica
 xtrim replica_fired trim0 trim1 trim2 clk_gated wl_enable_b sense_fire sae vdd_timing vss trim_delay
 
 * rows 112 to 127

@@ -139,7 +139,7 @@ def timing_fixture(plan, lines, q_load_ff):
     add("xinput clk cen wen " + " ".join(f"a{bit}" for bit in range(10)) + " d0 d1 clk_gated")
     add("+ " + " ".join(f"a_reg{bit}" for bit in range(10)) + " d_reg0 d_reg1 write read vdd 0 input_register")
     add("xtiming clk_gated write sense_fire sae pd_enable wl_enable_b write_pulse pre_b vdd 0 timing_control")
-    add("xreplica wl_enable_b write pre_b sae replica_fired vdd 0 replica")
+    add("xreplica wl_enable_b write pre_b sae clk_gated replica_fired vdd 0 replica")
     add("xtrim replica_fired trim0 trim1 trim2 clk_gated wl_enable_b sense_fire sae vdd 0 trim_delay")
     add("xdecoder " + " ".join(f"a_reg{bit}" for bit in range(3, 10)) + " pd_enable wl_enable_b")
     add("+ " + " ".join(f"wl_drive{row}" for row in range(bench.ROWS)) + " vdd 0 row_decoder")

@@ -30,8 +30,8 @@ pulse. The bitlines then have about 8 ns. pre_b still swings once a cycle, so th
 line charge. Widening the 512 bitline devices of the row instead would have added to the 0.67 pC
 that pre_b carries each cycle.
 
-The replica bitline's precharge waits for SAE to fall as well. A replica restored in the high phase
-would let sense_fire fall, and the wordline enable would fall again before the clock does.
+The replica bitline's precharge stays off in the high phase after SAE has fired. A replica restored
+there would let sense_fire fall, and the wordline enable would fall again before the clock does.
 
 The own row restore holds the largest drop of any bitline or sense node below VDD at the rising
 CLK edge of every access to at most 10 mV.
