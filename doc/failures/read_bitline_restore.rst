@@ -39,7 +39,7 @@ CLK edge of every access to at most 10 mV.
 4. Result
 =========
 
-The slice sign-off run at tt gave the figures in the table below.
+The slice sign-off runs at tt gave the figures in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -49,21 +49,27 @@ The slice sign-off run at tt gave the figures in the table below.
      - After
    * - split, worst read (mV)
      - 156.9
-     - 161.2
+     - 167.1
    * - split, best read (mV)
      - 189.1
-     - 186.6
+     - 192.2
    * - restore (mV)
      - not measured
      - 2.5
    * - access (ns)
      - 1.755
-     - 1.759
+     - 1.766
    * - supply (mA)
      - 0.720
-     - 0.7246
+     - 0.7259
 
-The supply rose by 4.6 uA, in the timing group, from the release inverters and the wider
-precharge stack. The split still spans 25 mV. In a scratch run the reads' residue at the edge was
-under 2 mV, and the split followed the time from the wordline's start to SAE, which is about 25 ps
-longer when the row was also the last one accessed.
+The supply rose by 5.9 uA, in the timing group and the registers, from the release inverters,
+the wider precharge stack and the replica's two precharge devices. The split still spans 25 mV.
+In a scratch run the reads' residue at the edge was under 2 mV, and the split followed the time
+from the wordline's start to SAE, which is about 25 ps longer when the row was also the last one
+accessed.
+
+At ss the restore row is not met. A line read at code 7 early in calibration is 10.7 mV low at
+the next edge, and a written line 48 to 51 mV. The write gate lifts a written line only to about
+one threshold under VDD, and a 0.42 um device at ss and -40 C takes the rest too slowly in the
+7 ns after the write pulse.
