@@ -69,7 +69,8 @@ In a scratch run the reads' residue at the edge was under 2 mV, and the split fo
 from the wordline's start to SAE, which is about 25 ps longer when the row was also the last one
 accessed.
 
-At ss the restore row is not met. A line read at code 7 early in calibration is 10.7 mV low at
-the next edge, and a written line 48 to 51 mV. The write gate lifts a written line only to about
-one threshold under VDD, and a 0.42 um device at ss and -40 C takes the rest too slowly in the
-7 ns after the write pulse.
+At ss and sf the restore row is not met. A written line is 48 to 51 mV under VDD at the next edge
+at ss and 12.8 mV at sf, and at ss a line read at code 7 early in calibration is 10.7 mV low. The
+write gate lifts a written line only to about one threshold under VDD, and a 0.42 um device with
+slow PMOS at 1.62 V takes the rest too slowly in the 7 ns after the write pulse. Reads leave at
+most 2.6 mV at sf.
