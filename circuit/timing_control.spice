@@ -15,6 +15,14 @@ xd3p  d3        d2        vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16 
 xd4n  pd_enable d3        vss vss sky130_fd_pr__nfet_01v8 w=8.0  l=0.15 ad=2.32  as=2.32  pd=16.6 ps=16.6  $ 128 row precharge gates and the predecoders
 xd4p  pd_enable d3        vdd vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64  as=4.64  pd=32.6 ps=32.6
 
+* read release, SAE delayed past the amplifier's decision
+xr1n  rd1       sae       vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, sets the delay
+xr1p  rd1       sae       vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xr2n  rd2       rd1       vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, sets the delay
+xr2p  rd2       rd1       vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xr3n  read_release_b rd2  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ 8 um of precharge gates
+xr3p  read_release_b rd2  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+
 * Bitline precharge, released with the clock and restored after the decode
 * enable falls. A write restores its bitlines as soon as the write pulse ends
 * (wrel_b low), which leaves a full-swing bitline the rest of the cycle. A read
@@ -28,14 +36,6 @@ xp1p1 p1        clk_gated p1m vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74 
 xp1p2 p1m       pd_enable vdd vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=0.87  as=1.74  pd=6.29 ps=12.6
 xp1p3 p1        wrel_b    vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 xp1p4 p1        read_release_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-
-* read release, SAE delayed past the amplifier's decision
-xr1n  rd1       sae       vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, sets the delay
-xr1p  rd1       sae       vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xr2n  rd2       rd1       vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, sets the delay
-xr2p  rd2       rd1       vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xr3n  read_release_b rd2  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ 8 um of precharge gates
-xr3p  read_release_b rd2  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 xp2n  pre_b     p1        vss vss sky130_fd_pr__nfet_01v8 w=6.0  l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6  $ full-row precharge line, about 0.45 pF
 xp2p  pre_b     p1        vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48  as=3.48  pd=24.6 ps=24.6
