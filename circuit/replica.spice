@@ -14,19 +14,21 @@ xpd   node vdd  vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122
 .subckt replica wl_enable_b write pre_b sae clk_gated replica_fired vdd vss
 
 * The replica wordline rises with the wordline enable in a read and falls once
-* the detector fires. Six cells pull the light replica bitline down at about
-* 4 V/ns at tt, faster than the detector and this wordline can follow, so the
-* line ends near 0.17 V, far past the trip.
+* the detector fires. Seven cells pull the light replica bitline down faster
+* than the detector and this wordline can follow, so the line ends far past
+* the trip, near 0.2 V at tt.
 xwn1  rwl   wl_enable_b   vss   vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xwn2  rwl   write         vss   vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xwn3  rwl   replica_fired vss   vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xwp1  rwl   wl_enable_b   rwl_1 vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=0.58  pd=8.58 ps=4.29  $ three in series into six cell gates
+xwp1  rwl   wl_enable_b   rwl_1 vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=0.58  pd=8.58 ps=4.29  $ three in series into seven cell gates
 xwp2  rwl_1 write         rwl_2 vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=0.58  as=0.58  pd=4.29 ps=4.29
 xwp3  rwl_2 replica_fired vdd   vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=0.58  as=1.16  pd=4.29 ps=8.58
 crwl  rwl   vss {10f*cvpp_cor}
 
-* k = 6 replica cells set the trip at the array's split; six start the trim
-* stage early enough that code 7 leaves the bitline under 400 mV at ff
+* k = 7 replica cells set the trip at the array's split; seven start the trim
+* stage early enough that code 7 leaves the bitline under 400 mV at ff with the
+* faster row decoder
+xk7   rbl rwl vdd vss replica_cell
 xk1   rbl rwl vdd vss replica_cell
 xk2   rbl rwl vdd vss replica_cell
 xk3   rbl rwl vdd vss replica_cell
