@@ -92,15 +92,15 @@ rpre_b       pre_b_source pre_b        100
 * read selected, no write, output enabled
 vlow         low_source   0            0
 rread        low_source   read_b       100
-rd_reg       low_source   d_reg        100
-rwrite       low_source   write_pulse  100
+rwrite_one   low_source   write_one    100
+rwrite_zero  low_source   write_zero   100
 rcen         low_source   cen          100
 roen         low_source   oen          100
 vhigh        high_source  0            {vdd}
 rready       high_source  ready        100
 
 * amplifier, its output driver and the pin load
-xsense       sense_p sense_n sae margin_en margin_sign pre_b d_reg write_pulse q_int vdd 0 sense_amp
+xsense       sense_p sense_n sae margin_en margin_sign pre_b write_one write_zero q_int vdd 0 sense_amp
 xdriver      q_int cen oen ready q vdd 0 output_driver
 cpin         q            0            20f
 

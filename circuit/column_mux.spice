@@ -18,14 +18,14 @@
 xdecode_n0       decode_s0  bit0        vss       vss sky130_fd_pr__nfet_01v8 w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1    ps=3.1    nf=1        $ stack of three
 xdecode_n1       decode_s1  bit1        decode_s0 vss sky130_fd_pr__nfet_01v8 w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1    ps=3.1    nf=1        $ stack of three
 xdecode_n2       decode_b   bit2        decode_s1 vss sky130_fd_pr__nfet_01v8 w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1    ps=3.1    nf=1        $ stack of three
-xdecode_p0       decode_b   bit0        vdd       vdd sky130_fd_pr__pfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1        $ old position falls before the write pulse
-xdecode_p1       decode_b   bit1        vdd       vdd sky130_fd_pr__pfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1        $ old position falls before the write pulse
-xdecode_p2       decode_b   bit2        vdd       vdd sky130_fd_pr__pfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1        $ old position falls before the write pulse
+xdecode_p0       decode_b   bit0        vdd       vdd sky130_fd_pr__pfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1        $ old position falls before the write select opens
+xdecode_p1       decode_b   bit1        vdd       vdd sky130_fd_pr__pfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1        $ old position falls before the write select opens
+xdecode_p2       decode_b   bit2        vdd       vdd sky130_fd_pr__pfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1        $ old position falls before the write select opens
 
 * read enable
-xselect_p0       select_s   enable_b    vdd       vdd sky130_fd_pr__pfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1        $ stack of two into both drivers
-xselect_p1       select     decode_b    select_s  vdd sky130_fd_pr__pfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1        $ stack of two into both drivers
-xselect_n0       select     enable_b    vss       vss sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1        $ drops the select at clock fall
+xselect_p0       select_s   decode_b    vdd       vdd sky130_fd_pr__pfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1        $ settled before enable_b falls, holds select_s high
+xselect_p1       select     enable_b    select_s  vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   nf=1        $ on top of the stack, the late input, light enable_b load
+xselect_n0       select     enable_b    vss       vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nf=1        $ drops the select at clock fall, light enable_b load
 xselect_n1       select     decode_b    vss       vss sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1        $ drops the select at clock fall
 
 * decode, active high, for the write select
@@ -41,13 +41,14 @@ cread_far        read_far   vss         {48f*cvpp_cor}
 xread_load_near  vdd        read_near   vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26     nf=1  m=30  $ read gates of 15 bits
 xread_load_far   vdd        read_far    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26     nf=1  m=30  $ read gates of 15 bits
 
-* Write select, high for the whole high phase of a write. The write bus is
-* held high outside the write pulse, so the select may open early.
-xwrite_n0        write_s    wenable     vss       vss sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1        $ stack of two into the 20 um driver
-xwrite_n1        write_b    decode      write_s   vss sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1        $ stack of two into the 20 um driver
-xwrite_p0        write_b    wenable     vdd       vdd sky130_fd_pr__pfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1        $ ends the write quickly
-xwrite_p1        write_b    decode      vdd       vdd sky130_fd_pr__pfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1        $ ends the write quickly
-xwrite_drive_n   write_near write_b     vss       vss sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1        $ closes the write gates at pulse end
+* Write select, high for the whole high phase of a write. The write drivers
+* pull the bus low only until pre_b falls, and the select stays open after that
+* so that the bus pull-up lifts the written bitline through the write gate.
+xwrite_n0        write_s    decode      vss       vss sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1        $ settled before wenable rises, holds write_s low
+xwrite_n1        write_b    wenable     write_s   vss sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1        $ on top of the stack, the late input, light wenable load
+xwrite_p0        write_b    wenable     vdd       vdd sky130_fd_pr__pfet_01v8 w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58   nf=1        $ light wenable load, the close is not timed
+xwrite_p1        write_b    decode      vdd       vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   nf=1
+xwrite_drive_n   write_near write_b     vss       vss sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1        $ closes the write gates as the decode enable falls
 xwrite_drive_p   write_near write_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=24    l=0.15  ad=6.96    as=6.96    pd=48.58  ps=48.58  nf=1        $ opens 64 write gates of 4 um early in the cycle
 rwrite_wire      write_near write_far   sky130_fd_pr__res_generic_m2 w=0.56 l=640
 cwrite_near      write_near vss         {48f*cvpp_cor}
@@ -84,18 +85,18 @@ xa1_inv_n        a1_b       a1          vss       vss sky130_fd_pr__nfet_01v8 w=
 xa1_inv_p        a1_b       a1          vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94   ps=3.94   nf=1        $ four decoder inputs
 xa2_inv_n        a2_b       a2          vss       vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nf=1        $ four decoder inputs
 xa2_inv_p        a2_b       a2          vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94   ps=3.94   nf=1        $ four decoder inputs
-xenable_n0       enable_b   clk_enable  enable_s  vss sky130_fd_pr__nfet_01v8 w=3     l=0.15  ad=0.87    as=0.435   pd=6.58   ps=3.29   nf=1        $ stack of two, eight select gates
-xenable_n1       enable_s   read        vss       vss sky130_fd_pr__nfet_01v8 w=3     l=0.15  ad=0.435   as=0.87    pd=3.29   ps=6.58   nf=1        $ read selects stay off in a write
-xenable_p0       enable_b   clk_enable  vdd       vdd sky130_fd_pr__pfet_01v8 w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58   nf=1        $ eight select gates
-xenable_p1       enable_b   read        vdd       vdd sky130_fd_pr__pfet_01v8 w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58   nf=1        $ eight select gates
+xenable_n0       enable_b   clk_enable  enable_s  vss sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58    as=0.29    pd=4.58   ps=2.29   nf=1        $ stack of two, eight select gates
+xenable_n1       enable_s   read        vss       vss sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.29    as=0.58    pd=2.29   ps=4.58   nf=1        $ read selects stay off in a write
+xenable_p0       enable_b   clk_enable  vdd       vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   nf=1        $ eight select gates
+xenable_p1       enable_b   read        vdd       vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   nf=1        $ eight select gates
 
 * write enable
 xwenable_n0      wenable_b  clk_enable  wenable_s vss sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29    as=0.145   pd=2.58   ps=1.29   nf=1        $ stack of two
 xwenable_n1      wenable_s  write       vss       vss sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.145   as=0.29    pd=1.29   ps=2.58   nf=1        $ stack of two
 xwenable_p0      wenable_b  clk_enable  vdd       vdd sky130_fd_pr__pfet_01v8 w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58   nf=1
 xwenable_p1      wenable_b  write       vdd       vdd sky130_fd_pr__pfet_01v8 w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58   nf=1
-xwenable_in      wenable    wenable_b   vss       vss sky130_fd_pr__nfet_01v8 w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58   nf=1        $ eight write select gates
-xwenable_ip      wenable    wenable_b   vdd       vdd sky130_fd_pr__pfet_01v8 w=6     l=0.15  ad=1.74    as=1.74    pd=12.58  ps=12.58  nf=1        $ eight write select gates
+xwenable_in      wenable    wenable_b   vss       vss sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58   nf=1        $ eight write select gates
+xwenable_ip      wenable    wenable_b   vdd       vdd sky130_fd_pr__pfet_01v8 w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58   nf=1        $ eight write select gates
 
 * select lines, position = a2 a1 a0
 xselect0 a2_b a1_b a0_b enable_b wenable read0 write0 vdd vss column_mux_select

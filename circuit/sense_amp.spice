@@ -2,7 +2,7 @@
 * sense_amp.spice  StrongARM sense amplifier with margin and output latch
 * ---------------------------------------------------------------------------
 
-.subckt sense_amp sense_p sense_n sae margin_en margin_sign pre_b d_reg write_pulse q_int vdd vss
+.subckt sense_amp sense_p sense_n sae margin_en margin_sign pre_b write_one write_zero q_int vdd vss
 
 * storage nodes: q_int q_int_b
 
@@ -91,12 +91,9 @@ xdrive_p       q_int        q_int_b     vdd          vdd sky130_fd_pr__pfet_01v8
 xkeep_n        q_int_b      q_int       vss          vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ keeper, minimum
 xkeep_p        q_int_b      q_int       vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ keeper, minimum
 
-* write-through
-xd_inv_n       d_b          d_reg       vss          vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
-xd_inv_p       d_b          d_reg       vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  $ static control
-xwrite_one     q_int_b      write_pulse write_one_s  vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nf=1  $ beats the keeper
-xwrite_one_d   write_one_s  d_reg       vss          vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nf=1  $ beats the keeper
-xwrite_zero    q_int        write_pulse write_zero_s vss sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1  $ beats the q_int driver
-xwrite_zero_d  write_zero_s d_b         vss          vss sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1  $ beats the q_int driver
+* Write-through from the pull-down gates of the bit's own write driver, which
+* are high only while it drives the bus in a write.
+xwrite_one     q_int_b      write_one   vss          vss sky130_fd_pr__nfet_01v8 w=0.6   l=0.15  ad=0.174   as=0.174   pd=1.78   ps=1.78   nf=1  $ beats the keeper
+xwrite_zero    q_int        write_zero  vss          vss sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58   nf=1  $ beats the q_int driver
 
 .ends

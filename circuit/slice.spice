@@ -15,10 +15,10 @@
 * input registers and clock gate
 xinput clk cen wen a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 d0 d1 clk_gated
 + a_reg0 a_reg1 a_reg2 a_reg3 a_reg4 a_reg5 a_reg6 a_reg7 a_reg8 a_reg9 d_reg0 d_reg1
-+ write read vdd_io vss input_register
++ write read data_write vdd_io vss input_register
 
 * sense timing
-xtiming clk_gated write sense_fire pd_enable wl_enable_b write_pulse pre_b
+xtiming clk_gated write sense_fire pd_enable wl_enable_b pre_b
 + vdd_timing vss timing_control
 xreplica wl_enable_b write pre_b replica_fired vdd_timing vss replica
 xtrim replica_fired trim0 trim1 trim2 clk_gated wl_enable_b sense_fire sae vdd_timing vss trim_delay
@@ -78,10 +78,10 @@ xmux a_reg0 a_reg1 a_reg2 pd_enable read write bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 b
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 
 + sense_p0 sense_n0 sense_p1 sense_n1 bl_write0 blb_write0 bl_write1 blb_write1
 + vdd_column vss column_mux
-xwrite0 d_reg0 write_pulse bl_write0 blb_write0 vdd_column vss write_driver
-xwrite1 d_reg1 write_pulse bl_write1 blb_write1 vdd_column vss write_driver
-xsense0 sense_p0 sense_n0 sae margin_en margin_sign pre_b d_reg0 write_pulse q_int0 vdd_column vss sense_amp
-xsense1 sense_p1 sense_n1 sae margin_en margin_sign pre_b d_reg1 write_pulse q_int1 vdd_column vss sense_amp
+xwrite0 d_reg0 data_write pre_b bl_write0 blb_write0 write_one0 write_zero0 vdd_column vss write_driver
+xwrite1 d_reg1 data_write pre_b bl_write1 blb_write1 write_one1 write_zero1 vdd_column vss write_driver
+xsense0 sense_p0 sense_n0 sae margin_en margin_sign pre_b write_one0 write_zero0 q_int0 vdd_column vss sense_amp
+xsense1 sense_p1 sense_n1 sae margin_en margin_sign pre_b write_one1 write_zero1 q_int1 vdd_column vss sense_amp
 
 * output gates, RDY reuses the data gate with OEn held low
 xout0 q_int0 cen_host oen ready q0 vdd_io vss output_driver

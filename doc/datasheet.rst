@@ -34,7 +34,7 @@ except the array netlist, which a script types out.
     CLK CEn WEn A D ─┬──────────────────────────────────────────────┐
                      │                                              │
               ┌──────▼──────┐  A D WEn CEn   ┌────────────────┐      │
-              │ calib_ctrl  ├───────────────►│ input_register ├─ clk_gated, a_reg, d_reg, write, read
+              │ calib_ctrl  ├───────────────►│ input_register ├─ clk_gated, a_reg, d_reg, write, read, data_write
               │ (falling    │                └───────┬────────┘
               │  edge)      ├─ trim[2:0] ──┐         │
               └──────▲──────┘              │ ┌───────▼────────┐ pd_enable  ┌─────────────┐
@@ -45,7 +45,7 @@ except the array netlist, which a script types out.
                      │              │      │   │ │ replica ├─►│ trim_delay │ │ bitcell_array │
                      │              │      │   │ └─────────┘  └─────┬──────┘ └────┬──────────┘
                      │              │      │   │ pre_b,    sae      │             │ column_load
-                     │              │      │   │ write_pulse        │             │
+                     │              │      │   │                    │             │
                      │              │   ┌──▼───▼────────────────────▼─┐   ┌───────▼───────┐
                      └──────────────┴──►│ sense_amp (charge margin)   │◄──┤ column_mux,   │
                                         └─────────┬───────────────────┘   │ precharge,    │
@@ -83,7 +83,7 @@ The function of each block is listed in the table below.
    * - column_mux
      - 3:8 column select with PMOS read and NMOS write pass gates.
    * - write_driver
-     - Drives the selected pair from the registered D inside the write pulse.
+     - Drives the write bus from the registered D while data_write and pre_b are high.
    * - sense_amp
      - StrongARM latch with a charge-injection margin, SR output latch and write-through input.
    * - output_driver
@@ -95,7 +95,7 @@ The function of each block is listed in the table below.
      - One NMOS-starved stage with unit loads of 1, 2 and 4 switched by trim[2:0], and the
        sense-enable (SAE) drivers.
    * - timing_control
-     - Wordline enable, self-timed write pulse and precharge timing.
+     - Wordline enable, self-timed write wordline and precharge timing.
 
 2.1 Drawn array
 ---------------

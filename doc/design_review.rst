@@ -150,8 +150,9 @@ results table.
      - WEn is latched in the clock gate beside CEn, so write and read are settled before
        clk_gated rises. The WEn flop is gone. The write decoding is described in the write
        enable race note.
-     - Own rows ``write_pulse_read`` and ``sae_write`` (at most 10% of VDD), and access and
-       split taken separately over reads after reads and after writes, at every corner.
+     - Own rows ``write_select_read`` (the read position's column write select, since the
+       write pulse line is gone) and ``sae_write`` (at most 10% of VDD), and access and split
+       taken separately over reads after reads and after writes, at every corner.
    * - L2
      - The read wordline fell 0.98 ns after SAE at the far end, so every bitline swung 1.25 to
        1.35 V in a read. The write wordline outlasted the write pulse and half-selected lines

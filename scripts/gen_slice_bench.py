@@ -14,13 +14,14 @@ STORAGE_EDGE_NS = 0.5     # storage window, this far inside the start and end of
 HOLD_NS         = 2.0     # run on after RDY in the calibration deck, so the trim pins settle
 ROWS            = 16
 COLUMNS         = 16
+POSITIONS       = 8
 KEY_WORDS       = (0x2AA, 0x155)
 ARRAY_INCLUDE   = ".include $ROOT/circuit/bitcell_array.spice"
 REQUEST_EDGES   = 32
 WAIT_CYCLES     = 17
 
 GROUPS = ("array", "decoder", "timing", "column", "io")
-FLOPS  = [f"a{bit}" for bit in range(10)] + ["d0", "d1"]
+FLOPS  = [f"a{bit}" for bit in range(10)] + ["d0", "d1", "write"]
 
 # pattern words: slice row (A[6:3]) and mux position (A[2:0])
 PATTERN = [(0, 0), (15, 0), (15, 7), (2, 7), (4, 0), (6, 7), (11, 7), (13, 0)]
@@ -198,7 +199,9 @@ def waves(bench):
     if bench in ("slice", "read", "write"):
         names.update(q0="v(q0)", q1="v(q1)", slice_cen=f"v({side}cen)", slice_wen=f"v({side}wen)")
     if bench in ("slice", "read"):
-        names.update(sae="v(xslice.sae)", write_pulse="v(xslice.write_pulse)")
+        names.update(sae="v(xslice.sae)")
+        names.update({f"write_select{position}": f"v(xslice.xmux.write{position})"
+                      for position in range(POSITIONS)})
         names.update({f"slice_a{bit}": f"v({side}a{bit})" for bit in range(3)})
         names.update({line: f"v({line})" for line in bitlines()})
     if controller:

@@ -137,8 +137,8 @@ def timing_fixture(plan, lines, q_load_ff):
 
     add("* blocks, connected as in the slice")
     add("xinput clk cen wen " + " ".join(f"a{bit}" for bit in range(10)) + " d0 d1 clk_gated")
-    add("+ " + " ".join(f"a_reg{bit}" for bit in range(10)) + " d_reg0 d_reg1 write read vdd 0 input_register")
-    add("xtiming clk_gated write sense_fire pd_enable wl_enable_b write_pulse pre_b vdd 0 timing_control")
+    add("+ " + " ".join(f"a_reg{bit}" for bit in range(10)) + " d_reg0 d_reg1 write read data_write vdd 0 input_register")
+    add("xtiming clk_gated write sense_fire pd_enable wl_enable_b pre_b vdd 0 timing_control")
     add("xreplica wl_enable_b write pre_b replica_fired vdd 0 replica")
     add("xtrim replica_fired trim0 trim1 trim2 clk_gated wl_enable_b sense_fire sae vdd 0 trim_delay")
     add("xdecoder " + " ".join(f"a_reg{bit}" for bit in range(3, 10)) + " pd_enable wl_enable_b")
@@ -151,11 +151,12 @@ def timing_fixture(plan, lines, q_load_ff):
     add(f"xmux a_reg0 a_reg1 a_reg2 pd_enable read write {bl}")
     add(f"+ {blb}")
     add("+ sense_p0 sense_n0 sense_p1 sense_n1 bl_write0 blb_write0 bl_write1 blb_write1 vdd 0 column_mux")
-    add("xwrite0 d_reg0 write_pulse bl_write0 blb_write0 vdd 0 write_driver")
-    add("xwrite1 d_reg1 write_pulse bl_write1 blb_write1 vdd 0 write_driver")
     for bit in range(2):
-        add(f"xsense{bit} sense_p{bit} sense_n{bit} sae margin_en margin_sign pre_b d_reg{bit} write_pulse q_int{bit}"
-            " vdd 0 sense_amp")
+        add(f"xwrite{bit} d_reg{bit} data_write pre_b bl_write{bit} blb_write{bit} write_one{bit} write_zero{bit}"
+            " vdd 0 write_driver")
+    for bit in range(2):
+        add(f"xsense{bit} sense_p{bit} sense_n{bit} sae margin_en margin_sign pre_b write_one{bit} write_zero{bit}"
+            f" q_int{bit} vdd 0 sense_amp")
     for bit in range(2):
         add(f"xout{bit} q_int{bit} cen oen ready q{bit} vdd 0 output_driver")
         add(f"cq{bit} q{bit} 0 {q_load_ff:g}f")

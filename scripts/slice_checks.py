@@ -314,6 +314,14 @@ def peak_pct(run, role, kind):
     return 100 * peak / run.vdd
 
 
+def selected_peak_pct(run, prefix, kind):
+    """Highest level of the line of each cycle's own mux position, over every cycle of one kind, in % of VDD."""
+    peak = max(extremes(run.waves, run.signal(f"{prefix}{run.position(index)}"), run.edge(index),
+                        run.cycle_end(index))[1]
+               for index in run.cycles(kind))
+    return 100 * peak / run.vdd
+
+
 def bitline_swing_mv(run):
     """Largest drop of any bitline below its level at the start of a read cycle."""
     worst = 0.0
@@ -461,7 +469,7 @@ def slice_figures(folder, run):
     yield "access_after_write_ns", "{:.3f}", lambda: access_ns(run, reads_after(run, "write"))
     yield "split_after_read_mv", "{:.1f}", lambda: split_mv(run, reads_after(run, "read"))
     yield "split_after_write_mv", "{:.1f}", lambda: split_mv(run, reads_after(run, "write"))
-    yield "write_pulse_read_pct", "{:.1f}", lambda: peak_pct(run, "write_pulse", "read")
+    yield "write_select_read_pct", "{:.1f}", lambda: selected_peak_pct(run, "write_select", "read")
     yield "sae_write_pct", "{:.1f}", lambda: peak_pct(run, "sae", "write")
     yield "bitline_swing_mv", "{:.1f}", lambda: bitline_swing_mv(run)
     yield "half_selected_min_v", "{:.3f}", lambda: half_selected_min_v(run)
@@ -475,7 +483,7 @@ def read_figures(folder, run):
     yield "access_ns", "{:.3f}", lambda: access_ns(run)
     yield "split_mv", "{:.1f}", lambda: split_mv(run)
     yield "errors", "{:d}", lambda: errors(run)
-    yield "write_pulse_read_pct", "{:.1f}", lambda: peak_pct(run, "write_pulse", "read")
+    yield "write_select_read_pct", "{:.1f}", lambda: selected_peak_pct(run, "write_select", "read")
     yield "bitline_swing_mv", "{:.1f}", lambda: bitline_swing_mv(run)
     yield "midrail_nodes", "{:d}", lambda: midrail_nodes(read_waves(folder / "storage.txt"), run.vdd, run.plan)
 

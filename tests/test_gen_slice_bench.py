@@ -97,6 +97,21 @@ def test_slice_deck_saves_only_what_it_writes():
     assert saved == written | {"vdd_half"}
 
 
+@pytest.mark.parametrize("name", ["slice", "read"])
+def test_read_decks_write_every_write_select_at_the_slice_bits(name):
+    names = bench.waves(name)
+    selects = [names[f"write_select{position}"] for position in range(bench.POSITIONS)]
+    assert selects == [f"v(xslice.xmux.write{position})" for position in range(8)]
+    assert set(selects) <= set(bench.written_vectors(name))
+    assert not any("write_pulse" in vector for vector in bench.written_vectors(name))
+
+
+def test_registered_write_is_a_storage_node_that_starts_low():
+    assert "xslice.xinput.xflop_write.s1" in bench.storage_nodes()
+    text = bench.slice_deck()
+    assert ".ic v(xslice.xinput.xflop_write.m1)=0 v(xslice.xinput.xflop_write.s1)={vdd}" in text
+
+
 def test_slice_deck_records_the_cpu_of_three_phases():
     text = bench.slice_deck()
     assert text.count("rusage time >> cpu.txt") == 3

@@ -110,17 +110,19 @@ def host_pins(synthetic):
 
 
 def slice_waves(bench_name="slice", access=None, split=None, sae_at=None, swing=None, half_selected=None,
-                write_pulse_read=None, sae_write=None, wrong_bits=None, ready_at=155.0, code=3,
+                write_select_read=None, sae_write=None, wrong_bits=None, ready_at=155.0, code=3,
                 glitch=None, no_sae=(), no_q=()):
     """Waves of the slice or read deck, ideal but for the values given for some steps.
 
     access and split map a plan step to its CLK-to-Q time (ns) and split (mV); swing maps
-    (step, bitline) to a drop (V); half_selected, write_pulse_read and sae_write map a step
-    to a level (V); wrong_bits maps a step to the Q bits that end at the wrong level.
+    (step, bitline) to a drop (V); half_selected and sae_write map a step to a level (V);
+    write_select_read maps a step to a level (V) on its own position's write select, or to a
+    (position, level) pair for another position's; wrong_bits maps a step to the Q bits that
+    end at the wrong level.
     """
     access, split, sae_at = access or {}, split or {}, sae_at or {}
     swing, half_selected = swing or {}, half_selected or {}
-    write_pulse_read, sae_write, wrong_bits = write_pulse_read or {}, sae_write or {}, wrong_bits or {}
+    write_select_read, sae_write, wrong_bits = write_select_read or {}, sae_write or {}, wrong_bits or {}
     synthetic = Synthetic(bench_name)
     plan = synthetic.plan
     clock(synthetic)
@@ -156,9 +158,9 @@ def slice_waves(bench_name="slice", access=None, split=None, sae_at=None, swing=
             if signal.level() != level:
                 signal.move(moment, level)
 
-    # sense-enable, write pulse and bitlines in every cycle
+    # sense-enable, write selects and bitlines in every cycle
     sae = synthetic.signal("sae", 0.0)
-    pulse = synthetic.signal("write_pulse", 0.0)
+    selects = [synthetic.signal(f"write_select{position}", 0.0) for position in range(plans.POSITIONS)]
     lines = {line: synthetic.signal(line, VDD) for line in plans.bitlines()}
     for index in range(len(plan)):
         edge = synthetic.edge(index)
@@ -170,10 +172,11 @@ def slice_waves(bench_name="slice", access=None, split=None, sae_at=None, swing=
             if index not in no_sae:
                 sae.move(fire, VDD)
                 sae.move(edge + 3.0, 0.0)
-            bump = write_pulse_read.get(index)
+            bump = write_select_read.get(index)
             if bump is not None:
-                pulse.move(edge + 0.4, bump)
-                pulse.move(edge + 0.8, 0.0)
+                line, level = (selects[bump[0]], bump[1]) if isinstance(bump, tuple) else (selects[position], bump)
+                line.move(edge + 0.4, level)
+                line.move(edge + 0.8, 0.0)
             expect = plan[index]["expect"] if plan[index]["kind"] == "read" else 0
             target = split.get(index, 200.0) / 1e3
             for column in range(plans.COLUMNS):
@@ -192,8 +195,8 @@ def slice_waves(bench_name="slice", access=None, split=None, sae_at=None, swing=
                             lines[line].add(edge + 2.0, VDD - drop)
                             lines[line].add(edge + 6.0, VDD)
         elif kind == "write":
-            pulse.move(edge + 0.5, VDD)
-            pulse.move(edge + 1.3, 0.0)
+            selects[position].move(edge + 0.5, VDD)
+            selects[position].move(edge + 1.3, 0.0)
             bump = sae_write.get(index)
             if bump is not None:
                 sae.move(edge + 1.0, bump)
@@ -486,20 +489,35 @@ def test_rdy_while_deselected_needs_calibration_done(tmp_path):
 
 
 # ---------------------------------------------------------------------------
-# write pulse, sense-enable, bitlines
+# write selects, sense-enable, bitlines
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("position", [0, -1])
-def test_write_pulse_peak_in_reads(tmp_path, position):
+def test_write_select_peak_in_reads(tmp_path, position):
     cycles = reads()
-    run = run_of(tmp_path, slice_waves(write_pulse_read={cycles[position]: 0.27, cycles[1 - 2 * position]: 0.09}))
-    assert checks.peak_pct(run, "write_pulse", "read") == pytest.approx(15.0, abs=1e-3)
+    run = run_of(tmp_path, slice_waves(write_select_read={cycles[position]: 0.27, cycles[1 - 2 * position]: 0.09}))
+    assert checks.selected_peak_pct(run, "write_select", "read") == pytest.approx(15.0, abs=1e-3)
 
 
-def test_write_pulse_in_calibration_reads_counts(tmp_path):
+def test_write_select_in_calibration_reads_counts(tmp_path):
     release = next(index for index, step in enumerate(plans.slice_plan()) if step["kind"] == "release")
-    run = run_of(tmp_path, slice_waves(write_pulse_read={release + 3: 0.36}))
-    assert checks.peak_pct(run, "write_pulse", "read") == pytest.approx(20.0, abs=1e-3)
+    run = run_of(tmp_path, slice_waves(write_select_read={release + 3: 0.36}))
+    assert checks.selected_peak_pct(run, "write_select", "read") == pytest.approx(20.0, abs=1e-3)
+
+
+def test_write_select_of_another_position_does_not_count(tmp_path):
+    """Position 7 is read first in the pattern; a bump on position 3 in that read is not its select."""
+    index = reads()[0]
+    assert plans.slice_plan()[index]["position"] == 7
+    run = run_of(tmp_path, slice_waves(write_select_read={index: (3, 0.9)}))
+    assert checks.selected_peak_pct(run, "write_select", "read") == pytest.approx(0.0, abs=1e-3)
+
+
+def test_write_select_peak_reads_the_selected_position(tmp_path):
+    index = reads()[0]
+    run = run_of(tmp_path, slice_waves(write_select_read={index: 0.9}))
+    assert checks.selected_peak_pct(run, "write_select", "read") == pytest.approx(50.0, abs=1e-3)
+    assert checks.peak_pct(run, "write_select7", "read") == pytest.approx(50.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("position", [0, -1])
@@ -735,7 +753,7 @@ def test_complete_run_prints_every_figure(tmp_path):
     assert printed["cpu_pattern_s"] == "500.0"
     assert printed["access_after_read_ns"] == printed["access_after_write_ns"] == "1.500"
     assert printed["split_after_read_mv"] == printed["split_after_write_mv"] == "200.0"
-    assert printed["write_pulse_read_pct"] == "0.0"
+    assert printed["write_select_read_pct"] == "0.0"
     assert printed["bitline_swing_mv"] == "300.0"
     assert printed["half_selected_min_v"] == "1.500"
     assert printed["supply_array_ma"] == "0.1000"

@@ -23,7 +23,7 @@ source and run of each.
  CLK CEn WEn A D ─┬──────────────────────────────────────────────┐
                   │                                              │
            ┌──────▼──────┐  A D WEn CEn   ┌────────────────┐      │
-           │ calib_ctrl  ├───────────────►│ input_register ├─ clk_gated, a_reg, d_reg, write, read
+           │ calib_ctrl  ├───────────────►│ input_register ├─ clk_gated, a_reg, d_reg, write, read, data_write
            │ (falling    │                └───────┬────────┘
            │  edge)      ├─ trim[2:0] ──┐         │
            └──────▲──────┘              │ ┌───────▼────────┐ pd_enable  ┌─────────────┐
@@ -34,7 +34,7 @@ source and run of each.
                   │              │      │   │ │ replica ├─►│ trim_delay │ │ bitcell_array │
                   │              │      │   │ └─────────┘  └─────┬──────┘ └────┬──────────┘
                   │              │      │   │ pre_b,    sae      │             │ column_load
-                  │              │      │   │ write_pulse        │             │
+                  │              │      │   │                    │             │
                   │              │   ┌──▼───▼────────────────────▼─┐   ┌───────▼───────┐
                   └──────────────┴──►│ sense_amp (charge margin)   │◄──┤ column_mux,   │
                                      └─────────┬───────────────────┘   │ precharge,    │
@@ -141,7 +141,7 @@ That change cost 1.6 to 4.5 mV of split in reads of words 1023 and 1015 at the c
 Every item that is not met or not built stands in `signoff/pending`, which `make check` prints at
 its end. Among them are the supply row, the trim range, the split after calibrate-then-move at ff
 and with mismatch seed 1 (both traded against the bitline swing, calibration read swing note),
-the standby stretch row (standby note), and the crossing of ff devices with high wire R and C.
+and the standby stretch row (standby note).
 
 ### 3.3 Model
 
