@@ -54,7 +54,7 @@ xwt_pre  wtimer   pd_enable vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 a
 xwt_sw   wtimer   pd_enable wt_foot  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
 xwt_acc  wt_foot  vdd       wt_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71  $ bitcell access device
 xwt_pd   wt_stack write     vss      vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26  $ bitcell pull-down device
-xwt_cap  vss      wtimer    vss      vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.75 ad=1.45  as=1.45  pd=10.6 ps=10.6  $ gate capacitor, sets the wordline width, 0.44 ns at tt with the faster row start; 4 um failed at fs once the end path was sped up
+xwt_cap  vss      wtimer    vss      vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.75 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ gate capacitor, sets the write wordline to about twice the flip time with the faster row start, which keeps the half-selected lines high at sf
 xwd_n    wdone    wtimer    vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ trips high on the falling node
 xwd_p    wdone    wtimer    vdd      vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 xw5n  w5        wdone     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ releases the write bus as the far wordline falls

@@ -10,7 +10,7 @@ import sys
 
 # Peak resident memory of one slice run at tt (README, section 4), with room
 # for ngspice's growth at the slower corners, and what the rest of a run needs.
-SLICE_RUN_MB = 2700
+SLICE_RUN_MB = 2800
 RESERVE_MB   = 1024
 
 
