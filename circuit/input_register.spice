@@ -98,9 +98,9 @@ xwkn  write_keep clk_buf write_latched_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.
 xwkp  write_keep clk_b   write_latched_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * read and write, active high
-xrdn  read  write_latched vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ replica start and read select gates
+xrdn  read  write_latched vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ read select enable only
 xrdp  read  write_latched vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xwrn  write read vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ write enable, timer and wordline end gates
+xwrn  write read vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ write enable, write timer, write end and the replica hold
 xwrp  write read vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * ---------------------------------------------------------------------------

@@ -8,10 +8,10 @@
 * the other 240 columns and of the other 30 bits' sense nodes are spread along
 * the sections. A read swings every line of its row by at most 400 mV, and
 * pre_b falls once SAE has latched. A written line is pulled back near 1.2 V
-* through its write gate, and pre_b falls at the end of the write pulse. Each
-* line then has 7 to 8 ns. A minimum device restores a read line within 11 mV
-* at every corner, but leaves a written line up to 51 mV low at ss. There is
-* no equaliser.
+* through its write gate, and pre_b falls as the write timer ends. Each line
+* then has 7 to 8 ns. A minimum device restores a read line within 11 mV at
+* every corner, but leaves a written line up to 51 mV low at ss. There is no
+* equaliser.
 
 .subckt precharge pre_b
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15

@@ -187,25 +187,25 @@ cpc7   pc7  vss {62f*cvpp_cor}
 
 * Local wordline enable of the group of the slice: high while the stop is high
 * and the group is selected, so it switches only in the selected group. The
-* select is static and settles from the address registers long before the
+* select is static and settles from the address registers before the
 * predecode lines rise. The stop rises again only once pd_enable has fallen,
 * so the enable returns after the rows' selects are precharged.
-xgen1 wle_b       a_reg9      ge1  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29  $ four in series, fall is not timed
-xgen2 ge1         a_reg8      ge2  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xgen3 ge2         a_reg7      ge3  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xgen4 ge3         stop_b      vss  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xgen1 wle_b       a_reg9      ge1  vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29  $ four in series, the fall for a new group leads the row select
+xgen2 ge1         a_reg8      ge2  vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xgen3 ge2         a_reg7      ge3  vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xgen4 ge3         stop_b      vss  vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
 xgep1 wle_b       a_reg9      vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgep2 wle_b       a_reg8      vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgep3 wle_b       a_reg7      vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgep4 wle_b       stop_b      vdd  vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ light load on the stop line, drives the 11 um enable inverter
+xgep4 wle_b       stop_b      vdd  vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ light load on the stop line, drives the 14 um enable inverter
 xle2n wle_local   wle_b       vss  vss sky130_fd_pr__nfet_01v8 w=8.0  l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ 16 enable gates and 52 um, quick fall ends the read
-xle2p wle_local   wle_b       vdd  vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ the rise comes in the low phase, or with a new group long before the row select
+xle2p wle_local   wle_b       vdd  vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  $ a new group's enable is up before the row select
 cle   wle_local   vss {8f*cvpp_cor}
 
 * Enable line loads: the group gates of the other seven groups on the stop
 * line. Wire estimates: pd_enable runs 200 um of metal2 along the
 * predecoders, stop_b 413 um along the drawn rows, 0.15 fF/um.
-xlstn vss stop_b    vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 m=7   ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlstn vss stop_b    vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 m=7   ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlstp vdd stop_b    vdd vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 m=7   ad=0.87 as=0.87 pd=6.58 ps=6.58
 cpd   pd_enable   vss {30f*cvpp_cor}
 cstop stop_b      vss {62f*cvpp_cor}

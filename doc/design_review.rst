@@ -229,3 +229,72 @@ results table.
      - moderate
      - fs runs at 1.62 V and 85 C. The offset row holds both tails of its 30 samples.
      - Every locked row at fs, and ``sense_offset`` at both tails.
+
+3. Findings on the model, flow and array landing
+================================================
+
+The landed slice was read again and run at tt with the charge of every line traced. The table
+below keeps the findings that the supply work covers, each with its failing case, the fix and the
+row or run that covers it. The other findings of that reading (the guard against the weakest
+cell, the read window over supply, the datasheet's interface timing, the model's failing reads,
+the controller's constraint and unknown inputs, and the array's own checks) are open and are not
+listed here. Figures come from the runs that the supply budget note and the README name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - N1
+     - The slice drew 0.720 mA at tt against 0.6 mA. Enables and predecode lines switched in
+       every cycle: wl_enable_b into eight local inverters, three predecode lines, pd_enable into
+       128 row precharge gates, write_pulse across 32 bits, a write timer that ran in reads, and
+       lumped wordline gates 31% heavier than a real row.
+     - serious
+     - 4:16 and 3:8 pulsed predecoding into dynamic NAND2 rows precharged by their group's line.
+       A stop line (stop_b) into one small group gate replaces wl_enable_b across the rows. The
+       write drivers take the end of the write from pre_b and a data_write level, so write_pulse
+       is gone. The timer runs only in writes. The lumped wordline gates carry a real row's
+       charge. Attempts and costs are in the supply note.
+     - Locked row ``supply`` at tt, the line table after the change in the supply budget note,
+       every other row at every corner, ``make crossings``.
+   * - N4
+     - Every row group's local wordline enable switched in every cycle, about 2.4 pC a cycle in
+       the macro and none of it in the slice.
+     - moderate
+     - Each group's local enable is a NAND of the stop line and its static group select, so only
+       the selected group's enable switches. The slice's stop line carries the other seven
+       groups' gates.
+     - The macro's charge per read and per write in the supply budget note, scaled from the
+       measured line charges.
+   * - N5
+     - A slice run holds about 2.5 GB in ngspice and CI ran seven at once, near 20 of 23 GB, so
+       other runs on the machine were killed and a 16 GB machine would fail.
+     - moderate
+     - ``scripts/run_jobs.py`` sets the runs at once from the free memory (2.8 GB a slice run and
+       1 GB for the rest), prints the memory it saw, and stops with a clear message where not one
+       slice run fits. ``make check`` and the runs outside CI use it. Repeated loads were already
+       lumped on kit devices; the replica cells and the array stay separate, because their
+       mismatch matters.
+     - Tests of ``run_jobs.py``, the peak memory of each bench in the README, and the count that
+       CI prints.
+   * - N12
+     - At tt the pattern's reads split from 156.9 to 189.1 mV, lowest after a read of the other
+       bit on the same column.
+     - moderate
+     - A read swings every column of its row, and the precharge started after CLK fell, so the
+       fallen line was 6 to 8 mV low at the next edge. The precharge now starts once SAE has
+       latched (read bitline restore note). A line written low is still 48 mV low at ss and
+       12 mV at sf, because the write gate lifts it only to one threshold under VDD.
+     - Own row ``restore``, met at tt, ff and fs; ss and sf stand in ``signoff/pending``.
+   * - N13
+     - Comments and text disagreed with the circuit: the replica's cell count and swing, the
+       write select driver and its closing, write_pulse's loads, the read latch's loads, README
+       3.2, the datasheet's timing diagram and the shared-bus condition of the reset request.
+     - minor
+     - Each corrected where this work touched the file, README 3.2 included.
+     - Reading of the changed files.
