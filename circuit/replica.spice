@@ -42,9 +42,10 @@ crbl  rbl vss {97f*cvpp_cor}
 
 * Replica bitline precharge, on while pre_b is low and either SAE or the
 * clock is low. pre_b falls in the high phase of a read, and a replica restored
-* there would let the wordline enable fall again before the clock does. The
-* clock device starts the restore at the falling edge, and the SAE device
-* leaves the release at the rising edge to pre_b alone.
+* there would let sense_fire and so SAE fall, and the read release would stop
+* the bitline precharge again before the clock falls. The clock device starts
+* the restore at the falling edge, and the SAE device leaves the release at
+* the rising edge to pre_b alone.
 xpre       rbl     pre_b     pre_mid vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29  $ restores the line in the low phase
 xpre_sae   pre_mid sae       vdd     vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58  $ wide, keeps the restore near one 2 um device
 xpre_clock pre_mid clk_gated vdd     vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58  $ wide, keeps the restore near one 2 um device

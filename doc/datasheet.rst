@@ -303,8 +303,10 @@ the first access. The request and its release are listed in the table below.
      - Host pins ignored. Words 1023 and 1015 are saved, used and restored.
      - RDY within 24 cycles of the release
 
-Ordinary bus traffic does not produce the request. It is counted at each rising edge from the
-host pins, in any state of the controller, and resets the whole controller. A request takes 32
+A bus makes the request only where it holds CEn high and WEn low at 32 consecutive rising edges
+while A alternates between 2AA and 155, so a shared bus that leaves the macro deselected with WEn
+low while it drives exactly those two addresses in turn would make one. It is counted at each
+rising edge from the host pins, in any state of the controller, and resets the whole controller. A request takes 32
 edges, longer than a calibration, so a request given during calibration completes after it.
 
 5.2 Calibration sequence
@@ -376,12 +378,15 @@ words, and prP and prR the probe reads.
     WEn     ________ ·· ______xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx‾‾‾‾
     A       |2AA|155 ·· |2AA|155|xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx|A
     RDY     ________ ·· __________________________________________________________________/‾‾‾‾‾
+    Q       ________ ·· ________________________________________________________________________=Q
 
     access  -   -    ·· -   -   -   -   -   rdP rdR wrP wrR prP prR prP prR prP prR wrP wrR host
     trim             ··         7   7   7   7   7   7   7   c1  c1  c2  c2  c3  c3  7   7   c+1
     margin           ··         -   -   -   -   -   -   -   0   1   0   1   0   1   -   -   -
 
-The slice measures RDY 15 cycles after the release at each of the five corners (section 7.2),
+Q stays at zero until the flag is set, and then shows the word of the first host read (=Q), a
+clock-to-Q access after the edge that captured it. The slice measures RDY 15 cycles after the
+release at each of the five corners (section 7.2),
 and reads words 1023 and 1015 back after RDY with the data that they held before calibration.
 
 5.4 Reset test
@@ -457,9 +462,13 @@ second, so sf is fast NMOS with slow PMOS and fs is slow NMOS with fast PMOS.
 7.1 Source of the figures
 -------------------------
 
-The figures of sections 7.2, 7.3 and 7.6 were made by ``make check`` (the whole ``signoff
-run`` of ``signoff/figtide.toml`` and ``signoff/array.toml``) on the circuit of commit 7c2bbe7,
-run at commit b594740. The simulator is ngspice with the SKY130A device models. The source
+The figures of sections 7.2 and 7.3 were made on the circuit of commit 5cb6740 by ``signoff
+sim`` runs of the slice and write benches at the five corners, of the sense bench at the five
+corners (the offset's 30 samples at tt), of the model bench at tt and of the standby bench at ff.
+Read SNM, offset and the model at ss, ff, sf and fs keep the figures of ``make check`` at commit
+b594740 where the table says so; the SNM deck holds only the array, which is unchanged. The
+figures of section 7.6 come from that earlier run. The simulator is ngspice with the SKY130A
+device models. The source
 column of each table names what was simulated, as listed below.
 
 .. list-table::
@@ -511,19 +520,19 @@ judged, and no figure is given there.
      - Status
    * - Read access, CLK to Q (ns)
      - slice
-     - 1.755
-     - 2.703
-     - 1.356
-     - 2.166
-     - 2.245
+     - 1.704
+     - 2.622
+     - 1.313
+     - 2.099
+     - 2.208
      - at most 2.5 at tt, 4.0 at each corner (stretch 2.0 at tt)
      - met, stretch met
    * - Bitline split at SAE, worst column (mV)
      - slice
-     - 156.9
-     - 171.7
-     - 191.4
-     - 153.2
+     - 172.2
+     - 153.7
+     - 203.5
+     - 172.9
      - 145.7
      - at least 120
      - met
@@ -556,38 +565,38 @@ judged, and no figure is given there.
      - met
    * - Model access against the slice read at the model's code (%)
      - model
-     - 0.74
-     - 0.45
-     - 0.91
-     - 0.83
-     - 0.09
+     - 0.35
+     - 0.45 (b594740)
+     - 0.91 (b594740)
+     - 0.83 (b594740)
+     - 0.09 (b594740)
      - at most 10
      - met
    * - Model's bitline split at its calibrated code (mV)
      - model
-     - 167.6
-     - 170.9
-     - 153.6
-     - 174.2
-     - 151.9
+     - 183.9
+     - 170.9 (b594740)
+     - 153.6 (b594740)
+     - 174.2 (b594740)
+     - 151.9 (b594740)
      - at least 120 (own)
      - met
    * - Supply current over the pattern at 100 MHz (mA)
      - slice
-     - 0.720
-     -
-     -
-     -
-     -
+     - 0.610
+     - 
+     - 
+     - 
+     - 
      - at most 0.6 at tt
      - **not met**
    * - Standby current, CEn high, clock running (uA)
      - slice
-     -
-     -
-     - 48.0
-     -
-     -
+     - 
+     - 
+     - 45.2
+     - 
+     - 
      - stretch, at most 5 at ff
      - **not met** (stretch)
    * - Sense amplifier offset, 3 sigma of 30 seeded mismatch samples (mV)
@@ -610,16 +619,17 @@ judged, and no figure is given there.
      - met
    * - Write flip after wordline rise (ns)
      - slice
-     - 0.223
-     - 0.329
-     - 0.160
-     - 0.224
-     - 0.338
+     - 0.205
+     - 0.319
+     - 0.146
+     - 0.212
+     - 0.323
      - at most 1.0
      - met
 
-The supply row is missed after three recorded attempts, and the current of each block group is
-given in *Figtide supply budget*, section 2. The offset row holds both tails of the 30 samples
+The supply row is missed at 0.610 mA after the attempts recorded in *Supply current above 0.6
+mA at typical*, section 7, and the charge of each line is given in *Figtide supply budget*,
+section 3. The offset row holds both tails of the 30 samples
 at tt.
 
 7.3 Margin and internal levels
@@ -644,7 +654,7 @@ with the margin on.
      - Status
    * - Margin expecting 1 / 0 (mV)
      - sense
-     - 99.2 / -99.2
+     - 99.2 / -97.7
      - 97.9 / -97.9
      - 100.7 / -96.1
      - 91.8 / -90.2
@@ -653,20 +663,20 @@ with the margin on.
      - met
    * - Largest bitline swing in a read (mV)
      - slice
-     - 342.1
-     - 338.2
-     - 370.6
-     - 288.6
-     - 287.9
+     - 358.5
+     - 347.2
+     - 389.8
+     - 311.2
+     - 292.8
      - at most 400
      - met
    * - Lowest half-selected bitline in a write (V)
      - slice
-     - 1.480
-     - 1.325
-     - 1.592
-     - 1.309
-     - 1.365
+     - 1.463
+     - 1.330
+     - 1.546
+     - 1.281
+     - 1.384
      - at least 1.2
      - met
 

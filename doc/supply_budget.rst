@@ -248,8 +248,8 @@ Through the controller the pins move only after pd_enable has fallen.
 2. Against the limit
 ====================
 
-The slice draws 0.720 mA at tt in the sign-off run (README results table) against 0.6 mA, and
-against a goal of 0.55 mA. The run of section 1 has no controller, so it lacks the controller's
+Before the changes of section 3 the slice drew 0.720 mA at tt in the sign-off run against
+0.6 mA, and against a goal of 0.55 mA. The run of section 1 has no controller, so it lacks the controller's
 output buffers. Its block groups are listed in the table below beside those of the slice bench
 run by ``signoff sim signoff/figtide.toml slice --corner tt`` at commit 969e91d, which gives the
 figures of the README results table.
@@ -292,12 +292,169 @@ figures of the README results table.
 
 Without the controller's buffers the two runs agree within 0.3%. The lines that cross the full
 macro width (pre_b, pd_enable, wl_enable_b, write_pulse, the wordlines and the selects) carry
-3.25 pC of the 7.16 pC. The attempts so far are recorded in the supply note. The row stays in
-``signoff/pending`` with its figure.
+3.25 pC of the 7.16 pC. The attempts are recorded in the supply note.
 
 3. Charge after the circuit changes
 ===================================
 
-This section takes the table of ``make line-charge`` at tt, with the commit of its run, once the
-changes to the decoder, the enables, the write path, the precharge and the replica are in. That
-run has not been made.
+The table below gives the same run, ``make line-charge``, on the circuit of commit 5cb6740 (tt,
+schematic blocks with the extracted array), beside the table of section 1. The meters close on
+every block supply to better than 0.01%. Without the controller's buffers the run gives 0.6055 mA,
+and the slice bench at the same commit 0.6102 mA with them (0.6041 mA without). The calibrated
+slice reads at code 5, as this run does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Before (pC per cycle)
+     - After (pC per cycle)
+   * - bitline restore (bitlines, sense nodes, write buses)
+     - 0.797
+     - 0.855
+   * - wordlines
+     - 0.918
+     - 0.826
+   * - pre_b
+     - 0.679
+     - 0.735
+   * - write selects
+     - 0.395
+     - 0.395
+   * - wl_enable_b across the rows, now wle_local and its group gate
+     - 0.458 + 0.349
+     - 0.357
+   * - stop_b, the stop line across the rows
+     - in the rest
+     - 0.262
+   * - wl_enable_b inside the sense timing
+     -
+     - 0.072
+   * - predecode lines
+     - 0.621
+     - 0.324
+   * - pd_enable
+     - 0.373
+     - 0.199
+   * - write_pulse
+     - 0.272
+     - removed
+   * - rest of input_register (with data_write and its flop)
+     - 0.291
+     - 0.357
+   * - rest of timing_control
+     - 0.367
+     - 0.202
+   * - read selects
+     - 0.153
+     - 0.153
+   * - local SAE
+     - 0.142
+     - 0.148
+   * - replica (bitline, precharge stack, wordline, detector)
+     - 0.142
+     - 0.147
+   * - global SAE
+     - 0.144
+     - 0.143
+   * - rest of row_decoder
+     - 0.149
+     - 0.136
+   * - wl_b
+     - 0.149
+     - 0.127
+   * - rest of column_mux
+     - 0.167
+     - 0.122
+   * - register clocks
+     - 0.097
+     - 0.103
+   * - rest of sense_amp
+     - 0.107
+     - 0.100
+   * - rest of trim_delay
+     - 0.073
+     - 0.082
+   * - write select gates and wenable
+     - 0.136
+     - 0.064
+   * - rest of write_driver
+     - 0.044
+     - 0.060
+   * - rest of output_driver
+     - 0.043
+     - 0.043
+   * - write timer (wtimer, wdone)
+     - 0.082
+     - 0.033
+   * - rest of bitcell_array
+     - 0.010
+     - 0.010
+   * - total
+     - 7.157
+     - 6.055
+
+The lines across the rows fell most: the predecode lines and pd_enable by half, and the
+wordline enable by more than half, where one group gate on the stop line now stands for eight
+local inverters. The wordlines lost the 31% excess of their lumped gates. write_pulse is gone,
+and the timer runs only in writes. pre_b rose by 0.06 pC with the write drivers' and the read
+release's gates on it, and the bitlines by the same, because the split after calibration at tt
+is 172 mV against 157 before. The registers carry data_write, which switches where writes begin
+and end. The slice is at 0.610 mA, over the limit (supply note, section 8).
+
+4. Macro charge per read and per write
+======================================
+
+The slice holds every line that crosses the macro at its full load, but only 16 of the 256
+columns, 2 of the 32 bits and one of the four local SAE lines. The per-read and per-write charge
+of each line below was taken from the meters of the run of section 3 (cycle by cycle over the 16
+reads and 16 writes of the pattern, with a scratch reading of that run's meter file that is not
+kept) and scaled to the macro as each line's source says. The macro's other seven row groups add
+nothing, because each group's local enable follows the stop line only while its group is
+selected; before that gating they would have added 7 times 0.357 pC, 2.5 pC, to every access.
+The controller's output buffers of the slice bench are not part of the macro and are left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 36
+
+   * - Line
+     - Read (pC)
+     - Write (pC)
+     - Source
+   * - lines at their full macro load (wordline, pre_b, predecode, stop_b, enables, selects,
+       global SAE, replica, timing, registers but the data flops)
+     - 4.47
+     - 5.20
+     - slice, counted once
+   * - bitlines, sense nodes and write buses of 256 columns
+     - 8.30
+     - 19.06
+     - slice's 16 columns times 16
+   * - sense amplifiers of 32 bits
+     - 1.92
+     - 1.26
+     - slice's 2 bits times 16
+   * - write drivers of 32 bits
+     - 0.06
+     - 1.87
+     - slice's 2 bits times 16
+   * - Q drivers of 32 bits into 20 fF
+     - 0.91
+     - 0.46
+     - slice's 2 bits and RDY times 16
+   * - four local SAE lines
+     - 1.04
+     - 0.15
+     - slice's one line times 4
+   * - data registers of 32 bits
+     - 0.11
+     - 0.36
+     - slice's 2 data flops times 16
+   * - total
+     - 16.8
+     - 28.4
+     - at 100 MHz, 1.68 mA reading and 2.84 mA writing
+
+A write costs more than a read in the macro, because every written column swings a bitline to
+ground and every half-selected column of the row falls for as long as the write wordline is on.

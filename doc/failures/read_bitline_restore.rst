@@ -31,7 +31,10 @@ line charge. Widening the 512 bitline devices of the row instead would have adde
 that pre_b carries each cycle.
 
 The replica bitline's precharge stays off in the high phase after SAE has fired. A replica restored
-there would let sense_fire fall, and the wordline enable would fall again before the clock does.
+there would let sense_fire and so SAE fall, and the read release would then stop the bitline
+precharge again before the clock falls. (In the first cut, with the wordline enable still set by
+sense_fire through the clock, it also let the wordline enable fall again; the stop line now waits
+for pd_enable to fall.)
 
 The own row restore holds the largest drop of any bitline or sense node below VDD at the rising
 CLK edge of every access to at most 10 mV.

@@ -2,7 +2,7 @@
 
 Figtide is a 1024 x 32 synchronous single-port SRAM macro for SKY130 at 1.8 V, made for the
 instruction and data memory of a small RISC-V processor. The specification asks for a read access
-from CLK to Q of 2.5 ns at typical; the slice measures 1.755 ns (section 3). The macro times its
+from CLK to Q of 2.5 ns at typical; the slice measures 1.704 ns (section 3). The macro times its
 own sense-enable. A replica bitline, started by the wordline enable, fires the sense amplifiers
 through an NMOS-starved delay with 3 trim bits. After a reset request a calibration controller
 searches for the shortest trim code at which every sense amplifier reads correctly while a
@@ -26,9 +26,9 @@ source and run of each.
            │ calib_ctrl  ├───────────────►│ input_register ├─ clk_gated, a_reg, d_reg, write, read, data_write
            │ (falling    │                └───────┬────────┘
            │  edge)      ├─ trim[2:0] ──┐         │
-           └──────▲──────┘              │ ┌───────▼────────┐ pd_enable  ┌─────────────┐
+           └──────▲──────┘              │ ┌───────▼────────┐ pd_enable, ┌─────────────┐
                   │ q_int   margin_en,  │ │ timing_control ├───────────►│ row_decoder ├─ wl[15:0]
-                  │         margin_sign │ └─┬──────┬───────┘ wl_enable_b└──────┬──────┘
+                  │         margin_sign │ └─┬──────┬───────┘ stop_b     └──────┬──────┘
                   │              │      │   │      │ wl_enable_b               │ wordline_load
                   │              │      │   │ ┌────▼────┐  ┌──▼─────────┐ ┌────▼──────────┐
                   │              │      │   │ │ replica ├─►│ trim_delay │ │ bitcell_array │
@@ -45,7 +45,9 @@ source and run of each.
 ```
 
 The trim bits go to the starved stage of `trim_delay`, and the margin controls to the sense
-amplifiers, whose injection capacitors lower the sense node that should stay high.
+amplifiers, whose injection capacitors lower the sense node that should stay high. The row
+decoder takes the read or write end on the stop line (stop_b), which only the selected row
+group's local enable follows; wl_enable_b stays inside the sense timing.
 
 ## 2. Operation
 
@@ -59,8 +61,10 @@ RDY and the trim code are undefined after power-up, so the host gives one reset 
 | release | CEn low at a rising edge | 1 |
 | calibration | host pins ignored; words 1023 and 1015 saved, probed and restored | RDY within 24 cycles of the release (15 measured) |
 
-Ordinary bus traffic does not produce the request, and WEn low alone is ignored while CEn is
-high. During calibration Q is held at zero. Words 1023 (row 127, position 7) and 1015 (row 126,
+A bus makes the request only where it holds CEn high and WEn low at 32 consecutive rising
+edges while A alternates between 2AA and 155; a shared bus that leaves the macro deselected with
+WEn low while it drives exactly those two addresses in turn would make one. WEn low alone is
+ignored while CEn is high. During calibration Q is held at zero. Words 1023 (row 127, position 7) and 1015 (row 126,
 position 7) hold their data again when RDY rises.
 
 ### 2.2 RDY and Q
@@ -72,60 +76,61 @@ cycle keeps the trim code and the flag.
 ## 3. Results
 
 Every figure below is from the slice on transistors: the schematic blocks with the drawn array's
-capacitance-only extraction, simulated in ngspice with the SKY130A device models, by `make check`
-(the whole `signoff run` of `signoff/figtide.toml` and `signoff/array.toml`) on the circuit of
-commit 7c2bbe7, run at commit b594740. Limits are the specification's, and the project's own
-rows are marked. The datasheet, section 7, gives these figures with the source of each and the
-trim sweep plot, and its section 9 the runs outside CI in full.
+capacitance-only extraction, simulated in ngspice with the SKY130A device models, on the circuit
+of commit 5cb6740. The slice and write figures come from `signoff sim signoff/figtide.toml slice
+write --corner tt,sf,fs` and `--corner ss,ff` runs of that circuit, the sense margins and the
+model from `signoff sim` runs of the sense and model benches, the standby figure from the
+standby bench at ff, and the read SNM, whose deck holds only the array, from the SNM bench at tt
+(the array is unchanged, and the other corners keep the figures of the earlier `make check` run
+at commit b594740). Limits are the specification's, and the project's own rows are marked. The
+CI run of `.ci/run` at the last commit runs every bench again. The datasheet, section 7, gives
+these figures with the source of each.
 
 | Figure | tt | ss | ff | sf | fs | Limit |
 |---|---|---|---|---|---|---|
-| Read access CLK to Q (ns) | 1.755 | 2.703 | 1.356 | 2.166 | 2.245 | 2.5 at tt (stretch 2.0), 4.0 |
-| Bitline split at SAE, worst column (mV) | 156.9 | 171.7 | 191.4 | 153.2 | 145.7 | at least 120 |
+| Read access CLK to Q (ns) | 1.704 | 2.622 | 1.313 | 2.099 | 2.208 | 2.5 at tt (stretch 2.0), 4.0 |
+| Bitline split at SAE, worst column (mV) | 172.2 | 153.7 | 203.5 | 172.9 | 145.7 | at least 120 |
 | Read errors, checkerboard and inverse (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
 | RDY after reset release (cycles) | 15 | 15 | 15 | 15 | 15 | at most 24 |
-| Supply current over the pattern (mA) | 0.720 | | | | | at most 0.6 at tt, **not met** |
-| Write flip after wordline rise (ns) | 0.223 | 0.329 | 0.160 | 0.224 | 0.338 | at most 1.0 |
+| Supply current over the pattern (mA) | 0.610 | | | | | at most 0.6 at tt, **not met** |
+| Write flip after wordline rise (ns) | 0.205 | 0.319 | 0.146 | 0.212 | 0.323 | at most 1.0 |
 | Read static noise margin, extracted array (mV) | 416.5 | 418.8 | 384.7 | 310.9 | 426.0 | at least 120 |
 | Sense offset, 3 sigma of 30 seeded samples (mV) | -34.3 / +33.1 | | | | | -60 to 60 |
-| Standby, CEn high, clock running (uA) | | | 48.0 | | | stretch 5 at ff, **not met** |
+| Standby, CEn high, clock running (uA) | | | 45.2 | | | stretch 5 at ff, **not met** |
 | Calibrated trim code (own row) | 5 | 5 | 6 | 6 | 5 | at least 2 |
-| Margin expecting 1 / 0, sense bench (mV, own rows) | 99.2 / -99.2 | 97.9 / -97.9 | 100.7 / -96.1 | 91.8 / -90.2 | 93.3 / -91.7 | 75 to 105 |
-| Largest bitline swing in a read (mV, own row) | 342.1 | 338.2 | 370.6 | 288.6 | 287.9 | at most 400 |
-| Lowest half-selected bitline in a write (V, own row) | 1.480 | 1.325 | 1.592 | 1.309 | 1.365 | at least 1.2 |
-| write_pulse in reads / SAE in writes (% of VDD, own rows) | 0.1 / 0.0 | 0.1 / 0.0 | 0.1 / 0.0 | 0.1 / 0.0 | 0.1 / 0.0 | at most 10 |
-| Slice CPU time in the `make check` run, seven runs at once (s) | 796 | 817 | 712 | 717 | 744 | 720 at tt, 1200 |
+| Margin expecting 1 / 0, sense bench (mV, own rows) | 99.2 / -97.7 | 97.9 / -97.9 | 100.7 / -96.1 | 91.8 / -90.2 | 93.3 / -91.7 | 75 to 105 |
+| Largest bitline swing in a read (mV, own row) | 358.5 | 347.2 | 389.8 | 311.2 | 292.8 | at most 400 |
+| Lowest half-selected bitline in a write (V, own row) | 1.463 | 1.330 | 1.546 | 1.281 | 1.384 | at least 1.2 |
+| Bitline or sense node below VDD at the next edge (mV, own row) | 2.3 | 48.3 | 0.2 | 11.7 | 3.6 | at most 10, **not met** at ss and sf |
+| Write select in reads / SAE in writes (% of VDD, own rows) | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | at most 10 |
+| Slice CPU time in those runs, three to ten runs at once (s) | 685 | 901 | 806 | 636 | 639 | 720 at tt, 1200 |
 
 Access and split are also held separately over reads after reads and after writes (own rows,
-all met; access after a write is the larger by at most 11 ps, except at sf, where access after
-a read is the larger by 9 ps). Every storage
-node of the slice, write, standby and sense benches starts and ends outside 20% to 80% of VDD,
-and every cell but the measured one lies outside that band at the SNM bench's operating point.
-The array configuration (`signoff/array.toml`) signs off with SIGNOFF PASS: zero DRC errors in
-KLayout and Magic, LVS match, capacitance-only extraction, read SNM as above, and its planted
-layout fault caught by LVS. The planted faults of `signoff/figtide.toml` are caught: the sense
-input width fault by the offset row (120.3 mV at 3 sigma), the reversed trim bus by the model's
-split row (38.8 to 56.6 mV at the five corners), and an RDY flag that is never cleared by the
-reset test (48 unknown outputs).
+all met; access after a write is the larger by at most 17 ps). Every storage node of the slice,
+write, standby and sense benches starts and ends outside 20% to 80% of VDD, and every cell but
+the measured one lies outside that band at the SNM bench's operating point. The model calibrates
+to code 5 at tt with a split of 183.9 mV, and its access is within 0.35% of the slice read at
+its code. The array configuration (`signoff/array.toml`) signed off with SIGNOFF PASS in the last
+`make check` run, and its drawn array is unchanged. The planted faults of `signoff/figtide.toml`
+are the sense input width (offset row), the reversed trim bus (model's split row) and an RDY
+flag that is never cleared (reset test); the CI run judges them again.
 
-The supply current splits by block group at tt as array 0.065, decoder 0.218, timing 0.273,
-mux, write and sense 0.115, registers and pins 0.043 and controller output buffers 0.006 mA.
-The supply budget note splits the charge by line (`make line-charge`, section 3.1). Resizing
-the wordline end to meet the bitline swing row cost 24 uA, and widening the write pass gates for
-the crossing of ff devices with high wire R and C cost 19 uA (supply note, crossing note). The
-slice's CPU time is the sum of its three phases (reset request, calibration up to RDY,
-pattern). In the `make check` run above, with seven runs at once, they took 208, 151 and 438 s at tt, 796 s in all, over the 720 s target. The circuit
-before the write fix took 697 s at tt with seven runs at once and nothing else. The CPU time
-depends on the load.
+The supply current splits by block group at tt as array 0.071, decoder 0.177, timing 0.202,
+mux, write and sense 0.104, registers and pins 0.050 and controller output buffers 0.006 mA,
+against 0.065, 0.218, 0.273, 0.115, 0.043 and 0.006 mA before the supply work. The supply note
+records the attempts, and the supply budget note splits the charge by line before and after
+(`make line-charge`, section 3.1) and scales it to the macro. The slice's CPU time is the sum of
+its three phases (reset request, calibration up to RDY, pattern); at tt they took 118, 156 and
+412 s with three runs at once.
 
 ### 3.1 Runs outside CI
 
 The runs below were made outside CI, each on the slice with the extracted array, and are kept
-in `doc/` where they have a note of their own. All but the crossing of ff devices with high wire
-R and C and the line charge run were made on the circuit of commit 78dac10, before the write pass
-gates were widened.
-That change cost 1.6 to 4.5 mV of split in reads of words 1023 and 1015 at the calibrated codes
-(crossing note), and those runs were not repeated.
+in `doc/` where they have a note of their own. The crossing of ff devices with high wire R and C
+and the second line charge run were made on the circuit of commit 5cb6740, after the supply work.
+The others were made on the circuit of commit 78dac10, before the write pass gates were widened
+and before the supply work, and were not repeated; the crossings at ss 1.62 V 85 C and ff 1.62 V
+85 C were not run on the circuit of commit 5cb6740.
 
 | Run | Result |
 |---|---|
@@ -135,14 +140,17 @@ That change cost 1.6 to 4.5 mV of split in reads of words 1023 and 1015 at the c
 | `make slice-bridge` | the slice at tt with the controller's bridge delays at 1 ns instead of 50 and 100 ps: code 5, split 158.4 mV, access 1.755 ns, no error, RDY after 15 cycles, the same as with the usual delays |
 | `make crossings` | the slice and the short benches at ss 1.62 V 85 C and ff 1.62 V 85 C: access 2.720 and 1.804 ns, split 161.6 and 143.5 mV, no error, codes 5 and 6, read SNM 403.7 and 348.5 mV, margins 103.8 / -102.3 and 82.7 / -81.2 mV, bitline swing 316.2 and 291.9 mV; every row that holds at every corner is met at both |
 | `make line-charge` | the pattern at tt with code 5 held and the controller-side pins delayed by its bridges, on the circuit of commit fd33f7c, run at commit 969e91d: 7.16 pC a cycle (0.716 mA without the controller buffers), the meters closed on every block supply to under 0.01%; wordlines 0.92, bitline restore 0.80, pre_b 0.68, predecode lines 0.62, wl_enable_b 0.46, write selects 0.40 pC; table in the supply budget note |
-| `make crossings` (ff_rc_high) | the slice in plain ngspice at ff devices, 1.98 V, 85 C with high wire R and C: code 7, RDY after 15 cycles, no error, access 1.474 ns, split 171.5 mV, bitline swing 347.7 mV, lowest half-selected bitline 1.737 V; before the write pass gates were widened, writes were lost there (crossing note) |
+| `make crossings` (ff_rc_high) | the slice in plain ngspice at ff devices, 1.98 V, 85 C with high wire R and C, `scripts/crossings.py --crossings ff_rc_high --benches slice` at commit 5cb6740: code 7, RDY after 15 cycles, no error, access 1.425 ns, split 179.8 mV, bitline swing 318.5 mV, lowest half-selected bitline 1.706 V (1.474 ns, 171.5 mV, 347.7 mV and 1.737 V before the supply work); before the write pass gates were widened, writes were lost there (crossing note) |
+| `make line-charge` (after) | the same run at commit 5cb6740: 6.06 pC a cycle (0.606 mA without the controller buffers), meters closed to under 0.01%; bitline restore 0.86, wordlines 0.83, pre_b 0.74, write selects 0.40, wle_local and its group gate 0.36, predecode lines 0.32, stop_b 0.26 pC, and the macro's charge per read (16.8 pC) and per write (28.4 pC) scaled from it; table in the supply budget note, section 3 |
 
 ### 3.2 Not met or not built
 
 Every item that is not met or not built stands in `signoff/pending`, which `make check` prints at
-its end. Among them are the supply row, the trim range, the split after calibrate-then-move at ff
-and with mismatch seed 1 (both traded against the bitline swing, calibration read swing note),
-and the standby stretch row (standby note).
+its end. Among them are the supply row (0.610 mA at tt, supply note), the restore row at ss and sf
+(written bitlines, read bitline restore note), the trim range, the split after calibrate-then-move
+at ff and with mismatch seed 1 (both traded against the bitline swing, calibration read swing
+note), and the standby stretch row (standby note). The crossing of ff devices with high wire R
+and C holds.
 
 ### 3.3 Model
 
@@ -219,6 +227,27 @@ Run the tests, then the whole sign-off of both configurations, and print what is
 (the command that CI runs through `.ci/run`):
 
     make check
+
+`make check` and the runs outside CI start as many ngspice runs at once as the free memory
+holds, because memory runs out before cores: each kit transistor instance costs about 0.85 MB in
+ngspice, whatever is saved. `scripts/run_jobs.py` counts 2.8 GB for each run (a slice run with
+room to grow) beside 1 GB for the rest, at most one run a core, prints the free memory it saw and
+the count, and stops with a message where not even one slice run fits. `JOBS=N` sets the count
+by hand. The table below gives the peak resident memory of one run of each bench, from
+`/usr/bin/time -v signoff sim signoff/figtide.toml BENCH --corner tt` at commit 5cb6740 (standby
+at ff, its only corner). Repeated loads are already lumped on kit devices with m=; the array,
+the replica cells and the trim units stay separate devices, because their mismatch matters.
+
+| Bench | Peak memory (GB) | Wall time, one run (min:s) |
+|---|---|---|
+| slice | 2.64 | 10:52 |
+| write | 2.55 | 1:40 |
+| standby | 2.55 | 2:07 |
+| model | 2.55 | 5:27 |
+| snm | 1.34 | 1:07 |
+| sense (31 runs of the amplifier, the largest) | 0.10 | 4:11 |
+| logic | 0.10 | 0:07 |
+| flow | 0.68 | 2:55 |
 
 The controller's runs write under `build/`. `signoff sim` exits non-zero when a row is missed, so
 the two bench targets fail on a missed row.
