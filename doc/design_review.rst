@@ -260,8 +260,9 @@ listed here. Figures come from the runs that the supply budget note and the READ
        write drivers take the end of the write from pre_b and a data_write level, so write_pulse
        is gone. The timer runs only in writes. The lumped wordline gates carry a real row's
        charge. Attempts and costs are in the supply note.
-     - Locked row ``supply`` at tt, the line table after the change in the supply budget note,
-       every other row at every corner, ``make crossings``.
+     - Locked row ``supply`` at tt, still missed at 0.610 mA and in ``signoff/pending``; the line
+       table after the change in the supply budget note; every other row at every corner; the
+       crossing of ff devices with high wire R and C.
    * - N4
      - Every row group's local wordline enable switched in every cycle, about 2.4 pC a cycle in
        the macro and none of it in the slice.

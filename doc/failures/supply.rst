@@ -83,7 +83,7 @@ pending with this figure.
 The line table of the supply budget note showed the charge going to enables and predecode lines
 that switch in every cycle, to write_pulse, to a write timer that ran in reads, and to lumped
 wordline gates heavier than a real row. The attempts below were made on those causes. Attempts 4
-to 10 were scratch runs of the slice's 32 pattern cycles at a fixed trim code 5 in plain ngspice,
+to 11 and 13 were scratch runs of the slice's 32 pattern cycles at a fixed trim code 5 in plain ngspice,
 with the controller-side pins moved 0.25 ns after the falling edge as the controller moves them
 (the scratch deck is not kept; its supply is the slice bench's without the controller's buffers,
 0.006 mA). Attempt 12 is the write path's own series, measured with the slice bench. The other
