@@ -233,12 +233,12 @@ results table.
 3. Findings on the model, flow and array landing
 ================================================
 
-The landed slice was read again and run at tt with the charge of every line traced. The table
-below keeps the findings that the supply work covers, each with its failing case, the fix and the
-row or run that covers it. The other findings of that reading (the guard against the weakest
-cell, the read window over supply, the datasheet's interface timing, the model's failing reads,
-the controller's constraint and unknown inputs, and the array's own checks) are open and are not
-listed here. Figures come from the runs that the supply budget note and the README name.
+The landed slice was read again and run at tt with the charge of every line traced. The table below
+keeps the findings that the supply work covers, and one on the split at fs, each with its failing
+case, the fix and the row or run that covers it. The other findings of that reading (the guard
+against the weakest cell, the read window over supply, the datasheet's interface timing, the model's
+failing reads, the controller's constraint and unknown inputs, and the array's own checks) are open
+and are not listed here. Figures come from the runs that the supply budget note and the README name.
 
 .. list-table::
    :header-rows: 1
@@ -299,3 +299,9 @@ listed here. Figures come from the runs that the supply budget note and the READ
      - minor
      - Each corrected where this work touched the file, README 3.2 included.
      - Reading of the changed files.
+   * - N14
+     - At fs the code 3 probe passes by millivolts with time steps of at most 50 ps, leaving
+       code 4 and a worst column under 120 mV.
+     - moderate
+     - Split at fs given as not met.
+     - Datasheet 7.2 and 10, README 3.

@@ -89,7 +89,7 @@ these figures with the source of each.
 | Figure | tt | ss | ff | sf | fs | Limit |
 |---|---|---|---|---|---|---|
 | Read access CLK to Q (ns) | 1.704 | 2.622 | 1.313 | 2.099 | 2.208 | 2.5 at tt (stretch 2.0), 4.0 |
-| Bitline split at SAE, worst column (mV) | 172.2 | 153.7 | 203.5 | 172.9 | 145.7 | at least 120 |
+| Bitline split at SAE, worst column (mV) | 172.2 | 153.7 | 203.5 | 172.9 | under 120, **not met** | at least 120 |
 | Read errors, checkerboard and inverse (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
 | RDY after reset release (cycles) | 15 | 15 | 15 | 15 | 15 | at most 24 |
 | Supply current over the pattern (mA) | 0.610 | | | | | at most 0.6 at tt, **not met** |
@@ -97,13 +97,17 @@ these figures with the source of each.
 | Read static noise margin, extracted array (mV) | 416.5 | 418.8 | 384.7 | 310.9 | 426.0 | at least 120 |
 | Sense offset, 3 sigma of 30 seeded samples (mV) | -34.3 / +33.1 | | | | | -60 to 60 |
 | Standby, CEn high, clock running (uA) | | | 45.2 | | | stretch 5 at ff, **not met** |
-| Calibrated trim code (own row) | 5 | 5 | 6 | 6 | 5 | at least 2 |
+| Calibrated trim code (own row) | 5 | 5 | 6 | 6 | 4 | at least 2 |
 | Margin expecting 1 / 0, sense bench (mV, own rows) | 99.2 / -97.7 | 97.9 / -97.9 | 100.7 / -96.1 | 91.8 / -90.2 | 93.3 / -91.7 | 75 to 105 |
 | Largest bitline swing in a read (mV, own row) | 358.5 | 347.2 | 389.8 | 311.2 | 292.8 | at most 400 |
 | Lowest half-selected bitline in a write (V, own row) | 1.463 | 1.330 | 1.546 | 1.281 | 1.384 | at least 1.2 |
 | Bitline or sense node below VDD at the next edge (mV, own row) | 2.3 | 48.3 | 0.2 | 11.7 | 3.6 | at most 10, **not met** at ss and sf |
 | Write select in reads / SAE in writes (% of VDD, own rows) | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | at most 10 |
 | Slice CPU time in those runs, three to ten runs at once (s) | 685 | 901 | 806 | 636 | 639 | 720 at tt, 1200 |
+
+At fs the first probe, at code 3, is decided by a few millivolts. With a maximum time step of 50 ps
+or less it passes, calibration keeps code 4 and the worst column reads under 120 mV. The sign-off
+slice run, whose step may reach 0.5 ns, fails that probe and keeps code 5.
 
 Access and split are also held separately over reads after reads and after writes (own rows,
 all met; access after a write is the larger by at most 17 ps). Every storage node of the slice,
@@ -145,12 +149,13 @@ and before the supply work, and were not repeated; the crossings at ss 1.62 V 85
 
 ### 3.2 Not met or not built
 
-Every item that is not met or not built stands in `signoff/pending`, which `make check` prints at
-its end. Among them are the supply row (0.610 mA at tt, supply note), the restore row at ss and sf
-(written bitlines, read bitline restore note), the trim range, the split after calibrate-then-move
-at ff and with mismatch seed 1 (both traded against the bitline swing, calibration read swing
-note), and the standby stretch row (standby note). The crossing of ff devices with high wire R
-and C holds.
+The items that are not met or not built include the supply row (0.610 mA at tt, supply note), the
+restore row at ss and sf (written bitlines, read bitline restore note), the trim range, the split
+after calibrate-then-move at ff and with mismatch seed 1 (both traded against the bitline swing,
+calibration read swing note), the standby stretch row (standby note) and the split at fs (section
+3). Each but the split at fs stands in `signoff/pending`, which `make check` prints at its end; the
+sign-off slice run meets the split at fs, so it has no pending row. The crossing of ff devices with
+high wire R and C holds.
 
 ### 3.3 Model
 
@@ -180,11 +185,11 @@ of that run.
 | Model access error against the slice (%) | 0.74 | 0.45 | 0.91 | 0.83 | 0.09 | at most 10 |
 | Model bench CPU time, seven runs at once (s) | 211 | 219 | 191 | 194 | 196 | |
 
-The model calibrates to the code of the slice run of section 3 at tt, ss, sf and fs, and one code
-lower at ff (5 against 6). Its testbench (`tb/figtide_tb.sv`, run by `make test-model` with the tt
-parameters) checks deselected cycles, reads, writes, write-through, OEn and CEn gating,
-calibration to RDY within 24 cycles, the restored words P and R, and that reads fail at a forced
-code 0.
+The model calibrates to the code of the slice run of section 3 at tt, ss and sf, one code lower at
+ff (5 against 6) and one code higher at fs (5 against 4). Its testbench (`tb/figtide_tb.sv`, run by
+`make test-model` with the tt parameters) checks deselected cycles, reads, writes, write-through,
+OEn and CEn gating, calibration to RDY within 24 cycles, the restored words P and R, and that reads
+fail at a forced code 0.
 
 ### 3.4 Controller logic and flow
 
