@@ -467,9 +467,10 @@ sim`` runs of the slice and write benches at the five corners, of the sense benc
 corners (the offset's 30 samples at tt), of the model bench at tt and of the standby bench at ff.
 Read SNM, offset and the model at ss, ff, sf and fs keep the figures of ``make check`` at commit
 b594740 where the table says so; the SNM deck holds only the array, which is unchanged. The
-figures of section 7.6 come from that earlier run. The simulator is ngspice with the SKY130A
-device models. The source
-column of each table names what was simulated, as listed below.
+figures of section 7.6 come from that earlier run. The split and the trim code at fs in section
+7.2 come from runs of the same slice with a maximum time step of 50 ps, made outside the
+project's commands (see below that table). The simulator is ngspice with the SKY130A device
+models. The source column of each table names what was simulated, as listed below.
 
 .. list-table::
    :header-rows: 1

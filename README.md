@@ -82,7 +82,9 @@ write --corner tt,sf,fs` and `--corner ss,ff` runs of that circuit, the sense ma
 model from `signoff sim` runs of the sense and model benches, the standby figure from the
 standby bench at ff, and the read SNM, whose deck holds only the array, from the SNM bench at tt
 (the array is unchanged, and the other corners keep the figures of the earlier `make check` run
-at commit b594740). Limits are the specification's, and the project's own rows are marked. The
+at commit b594740). The split and the trim code at fs are the exception: they come from runs of
+the same slice with a maximum time step of 50 ps, made outside the project's commands (see below
+the table). Limits are the specification's, and the project's own rows are marked. The
 CI run of `.ci/run` at the last commit runs every bench again. The datasheet, section 7, gives
 these figures with the source of each.
 
