@@ -2,7 +2,8 @@
 # Makefile  build, tests and sign-off of the Figtide slice
 # ---------------------------------------------------------------------------
 
-PYTHON      ?= python3
+# Debian's Python, where apt puts pytest and matplotlib, whatever python3 the path gives
+PYTHON      ?= /usr/bin/python3
 CONFIG      := signoff/figtide.toml
 LOGIC_BUILD := build/logic
 CALIB_RTL   := rtl/calib_ctrl.sv

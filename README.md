@@ -222,9 +222,12 @@ rising edge, half a cycle after the falling edge that launches them. The flow's 
 The project needs the sign-off command `signoff` (it is installed on the machine image, read
 `signoff help`), ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Magic, Yosys with its built-in
 slang front end, OpenROAD, OpenSTA, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130A
-PDK under `$PDK_ROOT`, and Debian's Python 3 with pytest and matplotlib from apt (`python3-pytest`,
-`python3-matplotlib`). Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off;
-`SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+PDK under `$PDK_ROOT`, and Debian's Python 3, `/usr/bin/python3`, with pytest and matplotlib from
+apt (`python3-pytest`, `python3-matplotlib`). The Makefile runs that Python by its path, whatever
+`python3` the path gives; `PYTHON=` names another. The scripts that `signoff` runs take the
+`python3` of the path and need only the standard library of Python 3.11 or newer. Only a last
+line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failing
+item is listed in `signoff/pending`.
 
 Run the whole slice at typical (the main job):
 
@@ -281,7 +284,7 @@ Runs outside CI, each writing its results under `build/`:
 | `make line-charge` | charge per cycle of each line over the slice pattern at tt, trim code 5 held, closed against the block supplies (`build/line_charge/line_charge.txt`) |
 
 `make plots` draws the datasheet's plots into `doc/` from the results under `build/`, with
-Debian's Python (`PYENV_VERSION=system`). `SWEEP_DIR` and `ACCESS_CSV` point it at results kept
+Debian's Python, as the tests do. `SWEEP_DIR` and `ACCESS_CSV` point it at results kept
 elsewhere.
 
 ## 5. Layout of the repository
